@@ -1,0 +1,53 @@
+# tonus-match
+CONFIG := signoff/tonus_match.toml
+SIM := signoff sim $(CONFIG)
+VDD ?= 1.08
+SAMPLES ?= 30
+TYP := typ_1p20V_27C
+CORNERS := typ_1p20V_27C slow_1p08V_0C fast_1p32V_85C
+
+.PHONY: typ corners mc testmode logic agc ped stability pytest test signoff pending clean
+
+typ:
+	$(SIM) loop --corner $(TYP)
+
+corners:
+	@for corner in $(CORNERS); do \
+	  for xt in -346.5 -308.2 -267.8; do \
+	    echo "loop at $$corner, xt = $$xt"; \
+	    $(SIM) loop --corner $$corner --at xt=$$xt || exit 1; \
+	  done; \
+	done
+
+# mismatch sets of the phase-error detector at the corner whose supply is VDD
+mc:
+	@corner=$$(case "$(VDD)" in 1.08) echo slow_1p08V_0C;; 1.2) echo $(TYP);; 1.32) echo fast_1p32V_85C;; *) echo none;; esac); \
+	if [ "$$corner" = none ]; then echo "no corner at VDD=$(VDD); use 1.08, 1.2 or 1.32"; exit 1; fi; \
+	for vsense in 0.063 0.2; do \
+	  echo "ped at $$corner, vsense = $$vsense, $(SAMPLES) samples"; \
+	  $(SIM) ped --corner $$corner --samples $(SAMPLES) --at vsense=$$vsense || exit 1; \
+	done
+
+testmode:
+	$(SIM) testmode --corner $(TYP)
+
+logic:
+	$(SIM) logic --corner $(TYP)
+
+agc ped stability:
+	$(SIM) $@ --corner $(TYP)
+
+pytest:
+	python3 -m pytest -q tests
+
+test: pytest signoff
+
+signoff:
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,309 @@
+// tm_testctl testbench
+`timescale 1ns/1ps
+
+module tb_tm_testctl;
+
+    localparam real TCLK_HALF   = 12.20703125;
+    localparam real DRIVE_HALF  = 400.0;
+    localparam int  WAIT_CYCLES = 2048;
+    localparam int  WINDOW      = 1024;
+    localparam int  MIN_CYCLES  = WAIT_CYCLES + 4 + WINDOW;
+    localparam int  MAX_CYCLES  = MIN_CYCLES + 34 + 8;
+
+    logic       tclk = 1'b0;
+    logic       rstn;
+    logic       tstrobe;
+    logic       drvq = 1'b0;
+    logic       sense = 1'b0;
+    logic       xorq;
+    logic [7:0] tphase;
+    logic       tdone;
+
+    logic clock_on = 1'b0;
+    logic drive_on = 1'b1;
+    real  lag_deg = 100.0;
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    int checks = 0;
+
+    tm_testctl dut (
+        .tclk(tclk),
+        .rstn(rstn),
+        .tstrobe(tstrobe),
+        .xorq(xorq),
+        .drvq(drvq),
+        .tphase(tphase),
+        .tdone(tdone)
+    );
+
+    // Generate the test clock
+    // The clock always parks low, so a stop never leaves a short pulse.
+    always begin
+        wait (clock_on);
+        tclk = 1'b1;
+        #(TCLK_HALF);
+        tclk = 1'b0;
+        #(TCLK_HALF);
+    end
+
+    // Generate drive and lagging sense
+    initial begin
+        #(137.3);
+        forever begin
+            if (drive_on) begin
+                drvq = 1'b1;
+                #(DRIVE_HALF);
+                drvq = 1'b0;
+                #(DRIVE_HALF);
+            end else begin
+                drvq = 1'b0;
+                #(DRIVE_HALF);
+            end
+        end
+    end
+
+    always @(drvq)
+        sense <= #(lag_deg / 180.0 * DRIVE_HALF) drvq;
+
+    assign xorq = drvq ^ sense;
+
+    // Count unknown outputs once reset has been applied
+    logic reset_seen = 1'b0;
+
+    always @(negedge rstn)
+        reset_seen <= 1'b1;
+
+    always @(tclk or tphase or tdone) begin
+        #0.001;
+        if (reset_seen && ((^{tphase, tdone}) === 1'bx)) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 5)
+                $display("  unknown output at %0.3f ns: tphase %b tdone %b", $realtime, tphase, tdone);
+        end
+    end
+
+    // Check helpers
+    task automatic fail(input string message);
+        failures++;
+        $display("  FAIL: %s (at %0.1f ns)", message, $realtime);
+    endtask
+
+    task automatic expect_bit(input string label, input logic actual, input logic wanted);
+        checks++;
+        if (actual !== wanted)
+            fail($sformatf("%s is %b, expected %b", label, actual, wanted));
+    endtask
+
+    task automatic expect_known(input string label);
+        checks++;
+        if (((^{tphase, tdone}) === 1'bx)) begin
+            unknown_outputs++;
+            fail($sformatf("%s: outputs unknown, tphase %b tdone %b", label, tphase, tdone));
+        end
+    endtask
+
+    task automatic cycles(input int n);
+        clock_on = 1'b1;
+        repeat (n) @(posedge tclk);
+    endtask
+
+    task automatic stop_clock();
+        clock_on = 1'b0;
+        @(negedge tclk);
+        #(3 * TCLK_HALF);
+    endtask
+
+    function automatic int ideal_code(input real lag);
+        real count;
+        int  code;
+        count = WINDOW * lag / 180.0;
+        code = $floor((count + 2.0) / 4.0);
+        return (code > 255) ? 255 : code;
+    endfunction
+
+    // Wait for tdone and check the time taken and the code
+    task automatic wait_done(input string label, input real lag, input int min_cycles);
+        int n;
+        int wanted;
+        n = 0;
+        clock_on = 1'b1;
+        while (tdone !== 1'b1 && n < MAX_CYCLES + 100) begin
+            @(posedge tclk);
+            n++;
+        end
+        #1;
+        wanted = ideal_code(lag);
+        checks++;
+        if (tdone !== 1'b1) begin
+            fail($sformatf("%s: tdone never rose", label));
+        end else begin
+            if (n < min_cycles)
+                fail($sformatf("%s: tdone after %0d cycles, at least %0d expected", label, n, min_cycles));
+            if (n > MAX_CYCLES)
+                fail($sformatf("%s: tdone after %0d cycles, at most %0d expected", label, n, MAX_CYCLES));
+            if (((^tphase) === 1'bx) || (int'(tphase) - wanted > 1) || (wanted - int'(tphase) > 1))
+                fail($sformatf("%s: tphase %0d, expected %0d +-1", label, tphase, wanted));
+            $display("  %s: lag %0.1f deg, tphase %0d (ideal %0d), tdone after %0d cycles",
+                     label, lag, tphase, wanted, n);
+        end
+    endtask
+
+    task automatic strobe_measure(input string label, input real lag);
+        lag_deg = lag;
+        tstrobe = 1'b0;
+        cycles(8);
+        expect_bit({label, " tdone before strobe"}, tdone, 1'b0);
+        tstrobe = 1'b1;
+        wait_done(label, lag, MIN_CYCLES);
+    endtask
+
+    real sweep[] = '{0.0, 10.0, 45.0, 90.0, 100.0, 135.0, 170.0, 179.0, 180.0};
+    int  code_before;
+
+    initial begin
+        $display("tm_testctl testbench");
+
+        // Assert reset with the clock stopped
+        $display("case reset with tclk stopped");
+        rstn = 1'bx;
+        tstrobe = 1'b0;
+        #5;
+        rstn = 1'b0;
+        #20;
+        expect_known("reset, tclk stopped");
+        expect_bit("tdone in reset, tclk stopped", tdone, 1'b0);
+        tstrobe = 1'b1;
+        #200;
+        expect_known("reset, strobe high, tclk stopped");
+        expect_bit("tdone in reset with strobe high", tdone, 1'b0);
+
+        $display("case reset with tclk running");
+        cycles(50);
+        expect_known("reset, tclk running");
+        expect_bit("tdone in reset, tclk running", tdone, 1'b0);
+        tstrobe = 1'b0;
+        rstn = 1'b1;
+        cycles(50);
+        expect_known("after reset, tclk running");
+        expect_bit("tdone after reset, strobe low", tdone, 1'b0);
+        stop_clock();
+        expect_known("after reset, tclk stopped");
+
+        // Sweep the phase
+        $display("case phase sweep");
+        foreach (sweep[i])
+            strobe_measure($sformatf("sweep %0.1f deg", sweep[i]), sweep[i]);
+
+        // Hold the result while the clock runs and while it stops
+        $display("case result hold");
+        code_before = tphase;
+        cycles(3000);
+        expect_bit("tdone held with tclk running", tdone, 1'b1);
+        checks++;
+        if (tphase !== 8'(code_before))
+            fail("tphase changed during the hold");
+        stop_clock();
+        #2000;
+        expect_bit("tdone held with tclk stopped", tdone, 1'b1);
+
+        // Drop and raise the strobe with the clock stopped
+        $display("case strobe cycled with tclk stopped");
+        strobe_measure("before the stop", 100.0);
+        stop_clock();
+        tstrobe = 1'b0;
+        #1;
+        expect_bit("tdone after strobe fell, tclk stopped", tdone, 1'b0);
+        expect_known("strobe low, tclk stopped");
+        #500;
+        lag_deg = 45.0;
+        tstrobe = 1'b1;
+        #1000;
+        expect_bit("tdone after strobe rose, tclk stopped", tdone, 1'b0);
+        wait_done("after the stop", 45.0, MIN_CYCLES);
+
+        // Lower the strobe with the clock running
+        $display("case strobe fell with tclk running");
+        cycles(10);
+        tstrobe = 1'b0;
+        #1;
+        expect_bit("tdone right after strobe fell", tdone, 1'b0);
+        cycles(10);
+        expect_bit("tdone with strobe low", tdone, 1'b0);
+
+        // Drop the strobe during the wait
+        $display("case strobe dropped during the wait, tclk running");
+        lag_deg = 135.0;
+        tstrobe = 1'b1;
+        cycles(1500);
+        tstrobe = 1'b0;
+        cycles(3);
+        tstrobe = 1'b1;
+        wait_done("restarted wait", 135.0, MIN_CYCLES);
+
+        $display("case strobe dropped during the wait, tclk stopped");
+        tstrobe = 1'b0;
+        cycles(8);
+        tstrobe = 1'b1;
+        cycles(2000);
+        stop_clock();
+        tstrobe = 1'b0;
+        #300;
+        tstrobe = 1'b1;
+        #300;
+        wait_done("restarted wait after stop", 135.0, MIN_CYCLES);
+
+        // Drop the strobe during the count window
+        $display("case strobe dropped during the count");
+        tstrobe = 1'b0;
+        cycles(8);
+        lag_deg = 10.0;
+        tstrobe = 1'b1;
+        cycles(WAIT_CYCLES + 40 + 500);
+        expect_bit("tdone during the count", tdone, 1'b0);
+        tstrobe = 1'b0;
+        cycles(2);
+        tstrobe = 1'b1;
+        wait_done("restarted count", 10.0, MIN_CYCLES);
+
+        // Hold the count while no drive edges arrive
+        $display("case no drive");
+        drive_on = 1'b0;
+        tstrobe = 1'b0;
+        cycles(8);
+        tstrobe = 1'b1;
+        cycles(2 * MAX_CYCLES);
+        expect_bit("tdone without drive", tdone, 1'b0);
+        drive_on = 1'b1;
+        wait_done("drive resumed", 10.0, WINDOW);
+
+        // Reset in the middle of a hold, with the clock stopped
+        $display("case reset during the hold, tclk stopped");
+        strobe_measure("before reset", 170.0);
+        stop_clock();
+        rstn = 1'b0;
+        #1;
+        expect_bit("tdone after reset, tclk stopped", tdone, 1'b0);
+        expect_known("reset during hold, tclk stopped");
+        #500;
+        rstn = 1'b1;
+        #500;
+        expect_bit("tdone after reset release, tclk stopped", tdone, 1'b0);
+        wait_done("after reset", 170.0, MIN_CYCLES);
+
+        $display("checks run: %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #20ms;
+        $display("FAIL: testbench timed out");
+        $display("failures = %0d", failures + 1);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

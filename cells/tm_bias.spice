@@ -44,6 +44,6 @@ XRU vhi VDD VSS rsil w=0.5u l=1114u $ upper part of the ladder
 XRZ vcm t0 VSS rsil w=1u l=0.5u $ t0 is vcm; short link keeps the tap names apart
 
 * wire loads
-Cnb IBIAS VSS cparasitic c=20f
-Cpb pb VSS cparasitic c=20f
+XCnb IBIAS VSS cparasitic c=20f
+XCpb pb VSS cparasitic c=20f
 .ends tm_bias

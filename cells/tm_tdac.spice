@@ -160,8 +160,8 @@ XMXDN vdac s vth VSS sg13_lv_nmos w=4u l=1u $ DAC path
 XMXDP vdac sb vth VDD sg13_lv_pmos w=8u l=1u $ DAC path
 
 * wire loads
-Cw1 vdac VSS cparasitic c=20f
-Cw2 vth VSS cparasitic c=10f
-Cw3 s VSS cparasitic c=5f
-Cw4 sb VSS cparasitic c=5f
+XCw1 vdac VSS cparasitic c=20f
+XCw2 vth VSS cparasitic c=10f
+XCw3 s VSS cparasitic c=5f
+XCw4 sb VSS cparasitic c=5f
 .ends tm_tdac

@@ -8,8 +8,8 @@ X1 VDD VSS IBIAS pb vcm vrefa vhi t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 
 
 * automatic gain control
 X2 VDD VSS IBIAS pb vcm SENSE_P SENSE_N vctrl agc_p agc_n tm_vga
-X3 VDD VSS IBIAS pb vcm vrefa agc_p sq_s pk_q pk_r tm_peak
-X4 VDD VSS IBIAS pb vcm vrefa pk_q pk_r sq_s vctrl tm_erramp
+X3 VDD VSS IBIAS pb vcm agc_p sq_s vrefa pk pkref phw phr tm_peak
+X4 VDD VSS IBIAS pb vcm pk pkref phw phr vctrl tm_erramp
 
 * phase-error detector and loop filter
 X5 VDD VSS IBIAS pb vcm vhi t31 SENSE_P SENSE_N DRIVE_P DRIVE_N RSTN TSTROBE vsum sq_s XORQ DRVQ tm_ped
@@ -22,15 +22,15 @@ X6 VDD VSS TCODE0 TCODE1 TCODE2 TCODE3 TCODE4 TSTROBE vsum vth t0 t1 t2 t3 t4 t5
 X7 VDD VSS IBIAS pb agc_p agc_n vth PWM tm_pwm
 
 * estimated wire loads between blocks
-Cw1 agc_p VSS cparasitic c=40f
-Cw2 agc_n VSS cparasitic c=40f
-Cw3 vctrl VSS cparasitic c=20f
-Cw4 sq_s VSS cparasitic c=30f
-Cw5 vsum VSS cparasitic c=30f
-Cw6 vth VSS cparasitic c=30f
-Cw7 IBIAS VSS cparasitic c=50f
-Cw8 pb VSS cparasitic c=50f
-Cw9 vcm VSS cparasitic c=50f
-Cw10 vrefa VSS cparasitic c=30f
-Cw11 PWM VSS cparasitic c=30f
+XCw1 agc_p VSS cparasitic c=40f
+XCw2 agc_n VSS cparasitic c=40f
+XCw3 vctrl VSS cparasitic c=20f
+XCw4 sq_s VSS cparasitic c=30f
+XCw5 vsum VSS cparasitic c=30f
+XCw6 vth VSS cparasitic c=30f
+XCw7 IBIAS VSS cparasitic c=50f
+XCw8 pb VSS cparasitic c=50f
+XCw9 vcm VSS cparasitic c=50f
+XCw10 vrefa VSS cparasitic c=30f
+XCw11 PWM VSS cparasitic c=30f
 .ends tonus_match

@@ -97,7 +97,7 @@ module tb_tm_testctl;
 
     task automatic expect_known(input string label);
         checks++;
-        if (((^{tphase, tdone}) === 1'bx)) begin
+        if ((^{tphase, tdone}) === 1'bx) begin
             unknown_outputs++;
             fail($sformatf("%s: outputs unknown, tphase %b tdone %b", label, tphase, tdone));
         end
@@ -160,6 +160,7 @@ module tb_tm_testctl;
 
     real sweep[] = '{0.0, 10.0, 45.0, 90.0, 100.0, 135.0, 170.0, 179.0, 180.0};
     int  code_before;
+    real code_error;
 
     initial begin
         $display("tm_testctl testbench");
@@ -194,6 +195,21 @@ module tb_tm_testctl;
         $display("case phase sweep");
         foreach (sweep[i])
             strobe_measure($sformatf("sweep %0.1f deg", sweep[i]), sweep[i]);
+
+        // Check the rounding on a fine sweep
+        // One reading cannot tell the rounding from sampling, so the mean error
+        // over many lags is checked instead, where a missing half-step shows as -0.5 code.
+        $display("case rounding over a fine sweep");
+        code_error = 0.0;
+        for (int i = 0; i < 24; i++) begin
+            strobe_measure($sformatf("fine %0.2f deg", 20.0 + 6.37 * i), 20.0 + 6.37 * i);
+            code_error += tphase - 256.0 * (20.0 + 6.37 * i) / 180.0;
+        end
+        code_error /= 24.0;
+        $display("  mean code error %0.3f", code_error);
+        checks++;
+        if (code_error > 0.25 || code_error < -0.25)
+            fail($sformatf("mean code error %0.3f exceeds 0.25 code", code_error));
 
         // Hold the result while the clock runs and while it stops
         $display("case result hold");

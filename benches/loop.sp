@@ -1,7 +1,7 @@
 * tonus-match tuning loop with tank
 .param vdd=1.2
 .param xt=-308.2
-.param cx={1/(2*pi*1.25e6*abs(xt))}
+.param cx={1/(7.853981634e6*abs(xt))}
 .param tdrive=2u
 .param tce=90u
 .param tstop=210u
@@ -21,6 +21,7 @@ RC3 tcode3 0 1k
 RC4 tcode4 0 1k
 
 * IP
+.include cells/tonus_match.spice
 X1 vdd 0 ibias sense_p vmid drive_p vmid pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4 xorq drvq tonus_match
 CXQ xorq 0 20f
 CDQ drvq 0 20f
@@ -55,7 +56,7 @@ RD2 drive_p vmid 220
 
 .control
 save v(hb) v(cfix) v(cs) v(pwm) i(vdd)
-tran 2n {tstop} 0 4n
+tran 2n 20u 0 4n
 let swv = v(cfix) - v(cs)
 let i_vdd = -i(vdd)
 set wr_singlescale

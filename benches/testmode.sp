@@ -1,0 +1,101 @@
+* tonus-match test mode with the controller in d_cosim
+.param vdd=1.2
+.param lag=100
+.param fdrive=1.25e6
+.param tstop=84u
+
+.include cells/tonus_match.spice
+
+* supply and bench references
+VDD vdd 0 pwl(0 0 1u {vdd})
+VMIDS vmid_s 0 pwl(0 0 1u {vdd/2})
+RMID vmid_s vmid 10
+IB vdd ibias 10u
+VRST rst_s 0 pwl(0 0 3u 0 3.01u {vdd})
+RRST rst_s rstn 1k
+VSTB stb_s 0 pwl(0 0 5u 0 5.01u {vdd})
+RSTB stb_s tstrobe 1k
+
+* sense lagging drive by lag degrees
+* The drive crosses its midpoint 5 ns after each period starts, so the sine
+* is moved back by the same 5 ns to keep the lag exact.
+VSEN sense_s vmid sin(0 0.2 {fdrive} 0 0 {-lag - 360*fdrive*5n})
+RSENP sense_s sense_p 200
+RSENN vmid sense_n 200
+VDRV drive_s vmid pulse(-0.227 0.227 0 10n 10n 390n 800n)
+RDRVP drive_s drive_p 200
+RDRVN vmid drive_n 200
+
+* code sequence 16, 0, 1, 2, 4, 8, 16, 31, 16 in 5 us steps from 20 us
+VC0 tcode0_s 0 pwl(0 0 25u 0 25.01u {vdd} 30u {vdd} 30.01u 0 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
+VC1 tcode1_s 0 pwl(0 0 30u 0 30.01u {vdd} 35u {vdd} 35.01u 0 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
+VC2 tcode2_s 0 pwl(0 0 35u 0 35.01u {vdd} 40u {vdd} 40.01u 0 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
+VC3 tcode3_s 0 pwl(0 0 40u 0 40.01u {vdd} 45u {vdd} 45.01u 0 50u 0 50.01u {vdd} 55u {vdd} 55.01u 0)
+VC4 tcode4_s 0 pwl(0 {vdd} 20u {vdd} 20.01u 0 45u 0 45.01u {vdd})
+RC0 tcode0_s tcode0 1k
+RC1 tcode1_s tcode1 1k
+RC2 tcode2_s tcode2 1k
+RC3 tcode3_s tcode3 1k
+RC4 tcode4_s tcode4 1k
+
+* test clock, 40.96 MHz with 2 ns edges
+VCLK tclk_s 0 pulse(0 {vdd} 0 2n 2n 10.207n 24.4140625n)
+RCLK tclk_s tclk 50
+CCLK tclk 0 0.5p
+
+* IP
+X1 vdd 0 ibias sense_p sense_n drive_p drive_n pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4
++ xorq drvq tonus_match
+CXQ xorq 0 20f
+CDQ drvq 0 20f
+CPWM pwm 0 2p
+
+* controller in Icarus
+ATOBIT [tclk rstn tstrobe xorq drvq] [d_tclk d_rstn d_tstrobe d_xorq d_drvq] tobit
+.model tobit adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+ACTL [d_tclk d_rstn d_tstrobe d_xorq d_drvq]
++ [d_tphase7 d_tphase6 d_tphase5 d_tphase4 d_tphase3 d_tphase2 d_tphase1 d_tphase0 d_tdone] testctl
+.model testctl d_cosim simulation="ivlng" sim_args=["tm_testctl.vvp"] delay=100p
+ATOVOLT [d_tphase7 d_tphase6 d_tphase5 d_tphase4 d_tphase3 d_tphase2 d_tphase1 d_tphase0 d_tdone]
++ [tphase7 tphase6 tphase5 tphase4 tphase3 tphase2 tphase1 tphase0 tdone] tovolt
+.model tovolt dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+.control
+* compile the controller into the run folder
+shell iverilog -g2012 -o tm_testctl.vvp $ROOT/rtl/tm_testctl.sv
+
+save v(vdd) v(pwm) v(tdone) v(tphase0) v(tphase1) v(tphase2) v(tphase3) v(tphase4) v(tphase5)
++ v(tphase6) v(tphase7)
+tran 2n $&tstop 0 4n
+
+* read the code at the end of the run
+let last = length(v(tdone)) - 1
+let half = v(vdd)[last] / 2
+let done = v(tdone)[last] gt half
+let code = 0
+let weight = 1
+foreach node tphase0 tphase1 tphase2 tphase3 tphase4 tphase5 tphase6 tphase7
+  let code = code + weight * (v($node)[last] gt half)
+  let weight = 2 * weight
+end
+echo "tdone $&done" > testmode.dat
+echo "tphase $&code" >> testmode.dat
+echo "tphase = $&code"
+
+* note when tdone rose
+if done
+  meas tran tdone_at when v(tdone)=$&half rise=1
+  let tdone_us = tdone_at * 1e6
+  echo "tdone_us $&tdone_us" >> testmode.dat
+end
+
+* average the switch duty over the last 4 us of each code
+let start = 21u
+foreach code 0 1 2 4 8 16 31
+  meas tran pwm_mean avg v(pwm) from=$&start to=$&start+4u
+  let duty = pwm_mean / (2 * half)
+  echo "duty $code $&duty" >> testmode.dat
+  let start = start + 5u
+end
+.endc
+.end

@@ -3,8 +3,9 @@
 .param xt=-308.2
 .param cx={1/(7.853981634e6*abs(xt))}
 .param tdrive=2u
-.param tce=90u
-.param tstop=210u
+.param tce=60u
+.param tstop=150u
+.csparam tstop={tstop}
 
 * supply ramp and bench references
 VDD vdd 0 pwl(0 0 1u {vdd})
@@ -56,7 +57,10 @@ RD2 drive_p vmid 220
 
 .control
 save v(hb) v(cfix) v(cs) v(pwm) i(vdd)
-tran 2n 20u 0 4n
+tran 2n $&tstop 0 4n
+rusage cputime
+
+* write only what the measurement reads
 let swv = v(cfix) - v(cs)
 let i_vdd = -i(vdd)
 set wr_singlescale

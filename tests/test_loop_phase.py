@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "loop_phase.py"
 FREQ = 1.25e6
 VDD = 1.2
-START = 90e-6
+START = 60e-6
 PERIOD = 60e-6
-STOP = 210e-6
+STOP = 150e-6
 HEADER = ["time", "v(hb)", "v(cfix)", "v(pwm)", "swv", "i_vdd"]
 
 
@@ -117,7 +117,7 @@ def test_lag_below_90_reads_negative(tmp_path):
 
 def test_residual_same_for_either_order(tmp_path):
     def profile(first, second):
-        return lambda t: np.where(t < 150e-6, first, second)
+        return lambda t: np.where(t < 105e-6, first, second)
     up = measure(tmp_path, profile(2.0, -2.0))
     down = measure(tmp_path, profile(-2.0, 2.0))
     assert up["residual_phase_err_deg"] == pytest.approx(2.0, abs=0.05)
@@ -158,6 +158,48 @@ def test_error_before_first_step_unlocks(tmp_path):
     figures = measure(tmp_path, lambda t: np.where(t < START, 4.0, 0.5))
     assert figures["locked"] == 0
     assert figures["residual_phase_err_deg"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_lock_time_from_power_up(tmp_path):
+    figures = measure(tmp_path, lambda t: np.where(t < 30e-6, 4.0, 0.5))
+    assert figures["lock_us"] == pytest.approx(30.0, abs=0.9)
+    assert figures["locked"] == 1
+
+
+def test_lock_time_late_lock_unlocks(tmp_path):
+    figures = measure(tmp_path, lambda t: np.where(t < 57e-6, -4.0, 0.5))
+    assert figures["lock_us"] == pytest.approx(57.0, abs=0.9)
+    assert figures["locked"] == 0
+
+
+# CPU time from the ngspice log
+
+def test_cpu_time_read_from_log(tmp_path):
+    path = write(tmp_path / "loop.dat", signals(constant(0.0)))
+    log = tmp_path / "run.log"
+    log.write_text("Total CPU time (seconds) = 30.000\nTotal CPU time (seconds) = 150.000\n")
+    code, figures, _ = run(path, "--log", str(log))
+    assert code == 0
+    assert figures["cpu_min"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_log_without_cpu_time_fails(tmp_path):
+    path = write(tmp_path / "loop.dat", signals(constant(0.0)))
+    log = tmp_path / "run.log"
+    log.write_text("no rusage here\n")
+    code, figures, message = run(path, "--log", str(log))
+    assert code != 0
+    assert "CPU time" in message
+    assert not figures
+
+
+def test_log_from_signoff_dir(tmp_path):
+    path = write(tmp_path / "loop.dat", signals(constant(0.0)))
+    (tmp_path / "run.log").write_text("Total CPU time (seconds) = 90\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    code, figures, _ = run(path, env=env)
+    assert code == 0
+    assert figures["cpu_min"] == pytest.approx(1.5, abs=1e-3)
 
 
 # Power, window and switch figures
@@ -238,7 +280,7 @@ def test_too_few_cycles_fail(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    path = write(tmp_path / "loop.dat", signals(constant(0.0), stop=150e-6))
+    path = write(tmp_path / "loop.dat", signals(constant(0.0), stop=120e-6))
     code, _, message = run(path)
     assert code != 0
     assert "before the stop" in message

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -178,6 +179,12 @@ def measure(table, vdd, start, half, stop):
     locked = bool(np.max(np.abs(error[before])) <= BAND_DEG)
     log(f"before the first step: largest error {np.max(np.abs(error[before])):.3f} deg")
 
+    # Find when the lock from power-up came
+    early = ends <= start + 1e-12
+    outside = np.nonzero(early & (np.abs(error) > BAND_DEG))[0]
+    lock_time = float(ends[outside[-1]]) if len(outside) else float(starts[0])
+    log(f"within {BAND_DEG:g} deg from {lock_time * 1e6:.2f} us until the first step")
+
     # Judge every C_Error half-period
     residual = 0.0
     settling = 0.0
@@ -206,6 +213,7 @@ def measure(table, vdd, start, half, stop):
     windows = window_figures(table, vdd, period, stop - WINDOW_TAIL_S, stop)
     return {
         "locked": int(locked),
+        "lock_time": lock_time,
         "residual": residual,
         "settling": settling,
         "final": final,
@@ -214,12 +222,23 @@ def measure(table, vdd, start, half, stop):
     }
 
 
+def cpu_seconds(path):
+    if not os.path.isfile(path):
+        raise DataError(f"{path} does not exist, so the CPU time is unknown")
+    with open(path, errors="replace") as handle:
+        found = re.findall(r"Total CPU time \(seconds\) = *([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise DataError(f"{path} holds no CPU time from rusage")
+    return float(found[-1])
+
+
 def main():
     parser = argparse.ArgumentParser(description="Phase error of the tuning loop from loop.dat")
     parser.add_argument("--file", default="loop.dat")
-    parser.add_argument("--cerror-start", type=float, default=90e-6)
+    parser.add_argument("--cerror-start", type=float, default=60e-6)
     parser.add_argument("--cerror-period", type=float, default=60e-6)
-    parser.add_argument("--stop", type=float, default=210e-6)
+    parser.add_argument("--stop", type=float, default=150e-6)
+    parser.add_argument("--log", default=None, help="ngspice log holding the rusage CPU time")
     parser.add_argument("--vdd", type=float, default=None)
     args = parser.parse_args()
 
@@ -235,7 +254,12 @@ def main():
     if not os.path.isabs(path) and not os.path.exists(path) and "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
 
+    log_path = args.log
+    if log_path is None and "SIGNOFF_DIR" in os.environ:
+        log_path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+
     try:
+        cpu = None if log_path is None else cpu_seconds(log_path)
         table = read_table(path)
         log(f"read {len(table['time'])} points from {path}, VDD {vdd:g} V")
         result = measure(table, vdd, args.cerror_start, args.cerror_period / 2, args.stop)
@@ -244,10 +268,15 @@ def main():
         return 1
 
     print(f"locked = {result['locked']}")
+    print(f"lock_us = {result['lock_time'] * 1e6:.3f}")
     print(f"residual_phase_err_deg = {result['residual']:.4f}")
     print(f"settling_us = {result['settling'] * 1e6:.3f}")
     print(f"power_mw = {result['power'] * 1e3:.4f}")
     print(f"final_phase_err_deg = {result['final']:.4f}")
+    if cpu is None:
+        log("no ngspice log given, so no CPU time is printed")
+    else:
+        print(f"cpu_min = {cpu / 60:.3f}")
     if result["windows"] is None:
         print("loop_phase: no complete PWM window in the last 20 us, so no window figures", file=sys.stderr)
     else:

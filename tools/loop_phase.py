@@ -26,7 +26,7 @@ def log(message):
     print(f"loop_phase: {message}", flush=True)
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise DataError(f"{path} does not exist")
 
@@ -36,7 +36,7 @@ def read_table(path):
     if not header:
         raise DataError(f"{path} is empty")
 
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise DataError(f"{path} lacks the columns {' '.join(missing)}")
 
@@ -58,7 +58,7 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise DataError(f"{path} holds values that are not finite")
 
-    table = {name: data[:, header.index(name)] for name in COLUMNS}
+    table = {name: data[:, header.index(name)] for name in columns}
     time = table["time"]
     if np.any(np.diff(time) < 0):
         raise DataError(f"{path} has time running backwards")

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# Restart phase measurement
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from loop_phase import (BAND_DEG, CARRIER_HZ, TAIL_S, DataError, cpu_seconds, crossings,  # noqa: E402
+                        fundamental_phase, read_table, settling_time, within)
+
+COLUMNS = ("time", "v(hb)", "v(cfix)")
+
+
+def log(message):
+    print(f"restart_phase: {message}", flush=True)
+
+
+def driven_cycles(time, hb, cfix):
+    level = 0.5 * (np.min(hb) + np.max(hb))
+    edges = crossings(time, hb, level, rising=True)
+    if len(edges) < 21:
+        raise DataError(f"only {max(len(edges) - 1, 0)} half-bridge cycles, at least 20 needed")
+
+    # Keep whole carrier cycles, so the gap itself is never judged
+    starts = edges[:-1]
+    periods = np.diff(edges)
+    regular = np.abs(periods * CARRIER_HZ - 1.0) <= 0.02
+    if np.count_nonzero(regular) < 0.5 * len(periods):
+        raise DataError("fewer than half of the half-bridge cycles run at the carrier frequency")
+    starts, periods = starts[regular], periods[regular]
+
+    lag = fundamental_phase(time, hb, starts, periods) - fundamental_phase(time, cfix, starts, periods)
+    error = np.degrees(np.angle(np.exp(1j * (lag - np.pi / 2))))
+    return starts, starts + periods, error
+
+
+def settle_after(starts, ends, error, event, end, name):
+    if not np.any(within(starts, ends, end - TAIL_S, end)):
+        raise DataError(f"no driven cycle in the last 5 us before {end * 1e6:.2f} us ({name})")
+    centres = 0.5 * (starts + ends)
+    settle = settling_time(centres, error, event, end)
+    tail = float(np.max(np.abs(error[within(starts, ends, end - TAIL_S, end)])))
+    log(f"{name}: settles {settle * 1e6:.2f} us after {event * 1e6:.2f} us, "
+        f"largest error over the last 5 us {tail:.3f} deg")
+    return settle, tail
+
+
+def measure(table, strobe, release, gap, resume, stop):
+    time = table["time"]
+    if time[-1] < stop - 1e-9:
+        raise DataError(f"data ends at {time[-1] * 1e6:.2f} us, before the stop time {stop * 1e6:.2f} us")
+    if not TAIL_S < strobe < release < gap < resume < stop:
+        raise DataError("the strobe, gap and stop times are out of order")
+
+    starts, ends, error = driven_cycles(time, table["v(hb)"], table["v(cfix)"])
+    log(f"{len(error)} driven carrier cycles")
+
+    before = within(starts, ends, strobe - TAIL_S, strobe)
+    if not np.any(before):
+        raise DataError("no driven cycle in the 5 us before the strobe")
+    locked = float(np.max(np.abs(error[before])))
+    log(f"before the strobe: largest error {locked:.3f} deg")
+
+    # Gap cycles must show no drive at all
+    inside = (starts > gap) & (ends < resume)
+    if np.any(inside):
+        raise DataError("the half-bridge ran during the drive gap")
+
+    strobe_settle, strobe_tail = settle_after(starts, ends, error, release, gap, "strobe release")
+    gap_settle, gap_tail = settle_after(starts, ends, error, resume, stop, "drive resumed")
+    return {
+        "before": locked,
+        "strobe_settle": strobe_settle if strobe_tail <= BAND_DEG else gap - release,
+        "gap_settle": gap_settle if gap_tail <= BAND_DEG else stop - resume,
+        "strobe_tail": strobe_tail,
+        "gap_tail": gap_tail,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Phase error of the tuning loop after a strobe and a drive gap")
+    parser.add_argument("--file", default="restart.dat")
+    parser.add_argument("--strobe", type=float, default=60e-6)
+    parser.add_argument("--release", type=float, default=80e-6)
+    parser.add_argument("--gap", type=float, default=110.6e-6)
+    parser.add_argument("--resume", type=float, default=310.6e-6)
+    parser.add_argument("--stop", type=float, default=345e-6)
+    parser.add_argument("--log", default=None, help="ngspice log holding the rusage CPU time")
+    args = parser.parse_args()
+
+    path = args.file
+    log_path = args.log
+    if "SIGNOFF_DIR" in os.environ:
+        if not os.path.isabs(path) and not os.path.exists(path):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        if log_path is None:
+            log_path = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+
+    try:
+        cpu = None if log_path is None else cpu_seconds(log_path)
+        table = read_table(path, COLUMNS)
+        log(f"read {len(table['time'])} points from {path}")
+        result = measure(table, args.strobe, args.release, args.gap, args.resume, args.stop)
+    except DataError as error:
+        print(f"restart_phase: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"before_strobe_err_deg = {result['before']:.4f}")
+    print(f"strobe_settle_us = {result['strobe_settle'] * 1e6:.3f}")
+    print(f"gap_settle_us = {result['gap_settle'] * 1e6:.3f}")
+    if cpu is None:
+        log("no ngspice log given, so no CPU time is printed")
+    else:
+        print(f"cpu_min = {cpu / 60:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 .param vdd=1.2
 .param lag=100
 .param fdrive=1.25e6
-.param tstop=84u
+.csparam lag_deg={lag}
 
 .include cells/tonus_match.spice
 
@@ -19,7 +19,7 @@ RSTB stb_s tstrobe 1k
 * sense lagging drive by lag degrees
 * The drive crosses its midpoint 5 ns after each period starts, so the sine
 * is moved back by the same 5 ns to keep the lag exact.
-VSEN sense_s vmid sin(0 0.2 {fdrive} 0 0 {-lag - 360*fdrive*5n})
+VSEN sense_s vmid sin(0 0.2 {fdrive} 0 0 {-lag - 360*fdrive*5e-9})
 RSENP sense_s sense_p 200
 RSENN vmid sense_n 200
 VDRV drive_s vmid pulse(-0.227 0.227 0 10n 10n 390n 800n)
@@ -65,8 +65,9 @@ ATOVOLT [d_tphase7 d_tphase6 d_tphase5 d_tphase4 d_tphase3 d_tphase2 d_tphase1 d
 shell iverilog -g2012 -o tm_testctl.vvp $ROOT/rtl/tm_testctl.sv
 
 save v(vdd) v(pwm) v(tdone) v(tphase0) v(tphase1) v(tphase2) v(tphase3) v(tphase4) v(tphase5)
-+ v(tphase6) v(tphase7)
-tran 2n $&tstop 0 4n
++ v(tphase6) v(tphase7) v(x1.agc_p) v(x1.agc_n) v(x1.vcm) v(x1.t0) v(x1.t1) v(x1.t2) v(x1.t4) v(x1.t8)
++ v(x1.t16) v(x1.t31)
+tran 2n 84u 0 4n
 
 * read the code at the end of the run
 let last = length(v(tdone)) - 1
@@ -78,7 +79,8 @@ foreach node tphase0 tphase1 tphase2 tphase3 tphase4 tphase5 tphase6 tphase7
   let code = code + weight * (v($node)[last] gt half)
   let weight = 2 * weight
 end
-echo "tdone $&done" > testmode.dat
+echo "lag $&lag_deg" > testmode.dat
+echo "tdone $&done" >> testmode.dat
 echo "tphase $&code" >> testmode.dat
 echo "tphase = $&code"
 
@@ -89,12 +91,20 @@ if done
   echo "tdone_us $&tdone_us" >> testmode.dat
 end
 
-* average the switch duty over the last 4 us of each code
+* average the switch duty, the tap and the AGC amplitude over the last 4 us of each code
 let start = 21u
-foreach code 0 1 2 4 8 16 31
-  meas tran pwm_mean avg v(pwm) from=$&start to=$&start+4u
+foreach k 0 1 2 4 8 16 31
+  let stop = start + 4u
+  meas tran pwm_mean avg v(pwm) from=$&start to=$&stop
+  meas tran tap avg v(x1.t$k) from=$&start to=$&stop
+  meas tran mid avg v(x1.vcm) from=$&start to=$&stop
+  meas tran top_p max v(x1.agc_p) from=$&start to=$&stop
+  meas tran bottom_p min v(x1.agc_p) from=$&start to=$&stop
+  meas tran top_n max v(x1.agc_n) from=$&start to=$&stop
+  meas tran bottom_n min v(x1.agc_n) from=$&start to=$&stop
   let duty = pwm_mean / (2 * half)
-  echo "duty $code $&duty" >> testmode.dat
+  let amplitude = (top_p - bottom_p + top_n - bottom_n) / 4
+  echo "duty $k $&duty $&tap $&mid $&amplitude" >> testmode.dat
   let start = start + 5u
 end
 .endc

@@ -2,8 +2,8 @@
 .subckt tm_pwm VDD VSS nb pb agc_p agc_n vth PWM
 
 * comparator A, agc_p against vth
-XMA1 da agc_p ta VSS sg13_lv_nmos w=4u l=1u ng=2 $ input pair near mid-rail, long L keeps Vgs low at slow
-XMA2 o1a vth ta VSS sg13_lv_nmos w=4u l=1u ng=2 $ matched to XMA1
+XMA1 da agc_p ta VSS sg13_lv_nmos w=16u l=1u ng=4 $ wide pair in weak inversion, leaves the tail 0.24 V at slow
+XMA2 o1a vth ta VSS sg13_lv_nmos w=16u l=1u ng=4 $ matched to XMA1
 XMA3 da da VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror load, short L for a fast o1a
 XMA4 o1a da VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror output
 XMA5 ta nb VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ tail 20 uA, two unit mirrors
@@ -13,8 +13,8 @@ XMA8 qa o2a VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ squaring inverter
 XMA9 qa o2a VDD VDD sg13_lv_pmos w=1u l=0.13u $ squaring inverter
 
 * comparator B, agc_n against vth
-XMB1 db agc_n tb VSS sg13_lv_nmos w=4u l=1u ng=2 $ same as comparator A for equal delay
-XMB2 o1b vth tb VSS sg13_lv_nmos w=4u l=1u ng=2 $ matched to XMB1
+XMB1 db agc_n tb VSS sg13_lv_nmos w=16u l=1u ng=4 $ same as comparator A for equal delay
+XMB2 o1b vth tb VSS sg13_lv_nmos w=16u l=1u ng=4 $ matched to XMB1
 XMB3 db db VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror load
 XMB4 o1b db VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ mirror output
 XMB5 tb nb VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ tail 20 uA

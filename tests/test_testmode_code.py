@@ -1,0 +1,97 @@
+# Test-mode code script tests
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "tools" / "testmode_code.py"
+CODES = (0, 1, 2, 4, 8, 16, 31)
+MID = 0.6
+AMPLITUDE = 0.15
+STEP = 0.7 * AMPLITUDE / 31
+
+
+def lines(lag=100.0, tphase=142, tdone=1, taps=None, shift=0.0):
+    taps = taps or {code: code for code in CODES}
+    text = [f"lag {lag}", f"tdone {tdone}", f"tphase {tphase}", "tdone_us 80.1"]
+    for code in CODES:
+        # Duty of the window whose threshold sits at tap taps[code] plus the shift
+        x = taps[code] * STEP + shift
+        duty = 2 / math.pi * math.asin(max(0.0, x) / AMPLITUDE)
+        text.append(f"duty {code} {duty} {MID + code * STEP} {MID} {AMPLITUDE}")
+    return "\n".join(text) + "\n"
+
+
+def run(tmp_path, text):
+    path = tmp_path / "testmode.dat"
+    path.write_text(text)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--file", str(path)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
+def test_exact_reading(tmp_path):
+    print("code 142 for a 100 degree lag, duties on their taps")
+    result, figures = run(tmp_path, lines())
+    assert result.returncode == 0, result.stderr
+    assert abs(figures["code_err_deg"][0] - (142 * 180 / 256 - 100)) < 1e-3
+    assert len(figures["duty_err_lsb"]) == 7
+    assert max(abs(value) for value in figures["duty_err_lsb"]) < 1e-3
+
+
+def test_code_error_sign(tmp_path):
+    print("a code two steps high reads +1.4 degrees, two steps low -1.4")
+    _, high = run(tmp_path, lines(tphase=144))
+    _, low = run(tmp_path, lines(tphase=140))
+    assert abs(high["code_err_deg"][0] - (144 * 180 / 256 - 100)) < 1e-3
+    assert abs(low["code_err_deg"][0] - (140 * 180 / 256 - 100)) < 1e-3
+
+
+def test_swapped_bits_caught(tmp_path):
+    print("TCODE[4] and TCODE[0] swapped: code 16 selects tap 1, code 1 selects tap 16")
+    taps = {code: code for code in CODES}
+    taps[16], taps[1] = 1, 16
+    _, figures = run(tmp_path, lines(taps=taps))
+    errors = dict(zip(CODES, figures["duty_err_lsb"]))
+    assert abs(errors[16] - (-15)) < 0.05
+    assert abs(errors[1] - 15) < 0.05
+
+
+def test_threshold_shift_in_steps(tmp_path):
+    print("a half-step shift of every threshold reads +0.5 step at the upper codes")
+    _, figures = run(tmp_path, lines(shift=0.5 * STEP))
+    errors = dict(zip(CODES, figures["duty_err_lsb"]))
+    for code in (1, 2, 4, 8, 16, 31):
+        assert abs(errors[code] - 0.5) < 0.01
+
+
+def test_tdone_low_fails(tmp_path):
+    print("TDONE low at the end must fail")
+    result, _ = run(tmp_path, lines(tdone=0))
+    assert result.returncode != 0
+
+
+def test_missing_code_fails(tmp_path):
+    print("a missing duty line must fail")
+    text = "\n".join(line for line in lines().splitlines() if not line.startswith("duty 8 "))
+    result, _ = run(tmp_path, text)
+    assert result.returncode != 0
+
+
+def test_garbled_line_fails(tmp_path):
+    print("a garbled line must fail")
+    result, _ = run(tmp_path, lines() + "duty 4 nan? 0.6\n")
+    assert result.returncode != 0
+
+
+def test_missing_file_fails(tmp_path):
+    print("a missing file must fail")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--file", str(tmp_path / "none.dat")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# Test-mode code and switch duty
+
+import argparse
+import math
+import os
+import sys
+
+CODES = (0, 1, 2, 4, 8, 16, 31)
+STEP_DEG = 180.0 / 256.0
+
+
+class DataError(Exception):
+    pass
+
+
+def log(message):
+    print(f"testmode_code: {message}", flush=True)
+
+
+def read_records(path):
+    if not os.path.exists(path):
+        raise DataError(f"{path} does not exist")
+    records = {"duty": {}}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise DataError(f"line {number} is not numeric: {line.strip()!r}")
+            key = fields[0]
+            if key in ("lag", "tdone", "tphase", "tdone_us") and len(values) == 1:
+                records[key] = values[0]
+            elif key == "duty" and len(values) == 5:
+                code = int(values[0])
+                if code != values[0] or code not in CODES:
+                    raise DataError(f"line {number} names code {values[0]}, not one of {CODES}")
+                records["duty"][code] = values[1:]
+            else:
+                raise DataError(f"line {number} is not understood: {line.strip()!r}")
+    for key in ("lag", "tdone", "tphase"):
+        if key not in records:
+            raise DataError(f"no {key} line in {path}")
+    missing = [code for code in CODES if code not in records["duty"]]
+    if missing:
+        raise DataError(f"no duty line for codes {missing}")
+    return records
+
+
+def code_error(records):
+    if records["tdone"] != 1:
+        raise DataError("TDONE is low at the end of the run, so TPHASE is not valid")
+    code = records["tphase"]
+    if code != int(code) or not 0 <= code <= 255:
+        raise DataError(f"TPHASE {code} is not an 8-bit code")
+    return code * STEP_DEG - records["lag"]
+
+
+def duty_errors(records):
+    """Threshold error of every code in ladder steps, read back from the switch duty.
+
+    The switch conducts while both AGC outputs are below V_TH, so the duty is
+    (2/pi)*asin(x/A) with x = V_TH - vcm. The measured duty gives x back
+    through the AGC amplitude measured in the same window.
+    """
+    duty = records["duty"]
+    step = (duty[31][1] - duty[0][1]) / 31
+    if step <= 0:
+        raise DataError(f"the ladder step is {step * 1e3:.3f} mV, so tap 31 is not above tap 0")
+    errors = {}
+    for code in CODES:
+        fraction, tap, mid, amplitude = duty[code]
+        if amplitude <= 0:
+            raise DataError(f"code {code}: AGC amplitude {amplitude} is not positive")
+        if not 0 <= fraction <= 1:
+            raise DataError(f"code {code}: duty {fraction} is outside 0 to 1")
+        measured = amplitude * math.sin(0.5 * math.pi * fraction)
+        expected = tap - mid
+        errors[code] = (measured - expected) / step
+        log(f"code {code:2d}: duty {100 * fraction:6.2f} %, threshold {1e3 * measured:7.2f} mV "
+            f"against tap {1e3 * expected:7.2f} mV, amplitude {1e3 * amplitude:6.1f} mV")
+    return errors
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Test-mode phase code and switch duty")
+    parser.add_argument("--file", default="testmode.dat")
+    args = parser.parse_args()
+
+    path = args.file
+    if "SIGNOFF_DIR" in os.environ and not os.path.isabs(path) and not os.path.exists(path):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+
+    try:
+        records = read_records(path)
+        log(f"read {path}: TPHASE {records['tphase']:.0f} for a lag of {records['lag']:.2f} deg")
+        error = code_error(records)
+        steps = duty_errors(records)
+    except DataError as problem:
+        print(f"testmode_code: error: {problem}", file=sys.stderr)
+        return 1
+
+    print(f"code_err_deg = {error:.4f}")
+    for code in CODES:
+        print(f"duty_err_lsb = {steps[code]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

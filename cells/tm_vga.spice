@@ -1,56 +1,66 @@
 * tm_vga
 .subckt tm_vga VDD VSS nb pb vcm SENSE_P SENSE_N vctrl agc_p agc_n
 
-* attenuator reference
-XRAT VDD vatt VSS rsil w=0.5u l=2143u $ 30 kohm top, sets vatt near 0.58*VDD with the attenuator load
-XRAB vatt VSS VSS rsil w=0.5u l=4143u $ 58 kohm bottom of the same divider
-
 * attenuators
-XRA1P SENSE_P gp VSS rsil w=0.5u l=1429u $ 20 kohm, 2:1 with XRA2P, 0.5% load on the 200 ohm sense source
-XRA2P gp vatt VSS rsil w=0.5u l=1429u $ equal to XRA1P for 2:1
+* The bottoms go to VSS, so the input gates sit at VDD/4 and follow the supply. Each pin then
+* sinks about 15 uA from VMID, equal on both pins.
+XRA1P SENSE_P gp VSS rsil w=0.5u l=1429u $ 20 kohm, 2:1 with XRA2P
+XRA2P gp VSS VSS rsil w=0.5u l=1429u $ 20 kohm
 XRA1N SENSE_N gn VSS rsil w=0.5u l=1429u $ matched to XRA1P
-XRA2N gn vatt VSS rsil w=0.5u l=1429u $ matched to XRA2P
+XRA2N gn VSS VSS rsil w=0.5u l=1429u $ matched to XRA2P
 
-* fixed stage
-XM1P d1n gp s1p VSS sg13_lv_nmos w=20u l=1u ng=4 $ wide for low Vgs, keeps the tail out of triode at slow
-XM1N d1p gn s1n VSS sg13_lv_nmos w=20u l=1u ng=4 $ matched to XM1P
-XT1P s1p nb VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 20 uA tail, two nb units
-XT1N s1n nb VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 20 uA tail, two nb units
-XRS1 s1p s1n VSS rsil w=0.5u l=1643u $ 23 kohm degeneration, gain 1.5 with gm*Rs/2 near 6 for THD
-XCL s1p s1n cap_cmim w=16u l=16u $ 0.38 pF lead, zero near 18 MHz cancels the stage delays
-XRL1P d1n t1 VSS rsil w=0.5u l=1429u $ 20 kohm load, sets the differential gain
-XRL1N d1p t1 VSS rsil w=0.5u l=1429u $ matched to XRL1P
-XRC t1 VDD VSS rsil w=0.5u l=321u $ 4.5 kohm common drop, puts the second-stage gates near VDD-0.58
+* window lead
+* A capacitor across each top resistor leads by about R*C/2. It follows the rsil and cmim
+* corners as the RC lags of the later nodes do.
+XCLP SENSE_P gp cap_cmim w=33u l=33u $ 1.63 pF, sized on the vga bench for a net lead of 2 ns
+XCLN SENSE_N gn cap_cmim w=33u l=33u $ matched to XCLP
 
-* variable stage
-XM2P agc_p d1n s2p VDD sg13_lv_pmos w=16u l=1u ng=4 $ wide for low Vsg, keeps the tail saturated at slow
-XM2N agc_n d1p s2n VDD sg13_lv_pmos w=16u l=1u ng=4 $ matched to XM2P
-XT2P s2p pb VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 20 uA tail, two pb units
-XT2N s2n pb VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 20 uA tail, two pb units
-XRS2 s2p s2n VSS rsil w=0.5u l=2143u $ 30 kohm fixed degeneration, sets the lowest gain
-XMV s2p vctrl s2n VDD sg13_lv_pmos w=8u l=1u ng=2 $ triode degeneration, on resistance near 1.5 kohm at vctrl = 0
-XRL2P agc_p ocm VSS rsil w=0.5u l=1786u $ 25 kohm load, output current swing 6 uA at A
-XRL2N agc_n ocm VSS rsil w=0.5u l=1786u $ matched to XRL2P
-XS2P agc_p csk VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ 20 uA sink under common-mode control
-XS2N agc_n csk VSS VSS sg13_lv_nmos w=4u l=1u ng=2 $ matched to XS2P
+* input stage
+XM1P d1n gp s1p VDD sg13_lv_pmos w=10u l=1u ng=2 $ PMOS pair for gates at VDD/4, L = 1 um
+XM1N d1p gn s1n VDD sg13_lv_pmos w=10u l=1u ng=2 $ matched to XM1P
+XT1P s1p pb VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 20 uA
+XT1N s1n pb VDD VDD sg13_lv_pmos w=8u l=1u ng=2 $ 20 uA
+XRS1 s1p s1n VSS rsil w=0.5u l=429u $ 6 kohm, 100 mV at the gate moves 28% of the tail
+XK1P d1n nb VSS VSS sg13_lv_nmos w=2u l=1u $ 10 uA, leaves 10 uA in the load
+XK1N d1p nb VSS VSS sg13_lv_nmos w=2u l=1u $ 10 uA
+XRL1P d1n VSS VSS rsil w=0.5u l=1786u $ 25 kohm, common mode near 0.25 V
+XRL1N d1p VSS VSS rsil w=0.5u l=1786u $ matched to XRL1P
+
+* gain control
+* Raising vctrl turns the shunt on and lowers the gain.
+XMV d1n vctrl d1p VSS sg13_lv_nmos w=6u l=1u $ triode shunt at a low common mode
+
+* output stage
+XM2P agc_p d1n s2 VDD sg13_lv_pmos w=24u l=1u ng=6 $ wide for gm at 40 uA
+XM2N agc_n d1p s2 VDD sg13_lv_pmos w=24u l=1u ng=6 $ matched to XM2P
+XT2 s2 pb VDD VDD sg13_lv_pmos w=32u l=1u ng=8 $ 80 uA
+XK2P agc_p nb VSS VSS sg13_lv_nmos w=10u l=1u ng=5 $ 50 uA, 10 uA above the pair, unit L to track the nb mirror
+XK2N agc_n nb VSS VSS sg13_lv_nmos w=10u l=1u ng=5 $ 50 uA
+XI2P agc_p pcm VDD VDD sg13_lv_pmos w=4u l=2u $ 10 uA, four times XC3
+XI2N agc_n pcm VDD VDD sg13_lv_pmos w=4u l=2u $ matched to XI2P
+XRL2P agc_p ocm VSS rsil w=0.5u l=2143u $ 30 kohm load, its centre tap senses the common mode
+XRL2N agc_n ocm VSS rsil w=0.5u l=2143u $ matched to XRL2P
 
 * common-mode feedback
-XRK ocm ocmk VSS rsil w=1u l=20u $ 140 ohm link, series injection point of the loop-gain testbench
-XC1 dc ocmk tc VSS sg13_lv_nmos w=4u l=1u ng=1 $ mid-rail input, L = 1 um
-XC2 csk vcm tc VSS sg13_lv_nmos w=4u l=1u ng=1 $ matched to XC1
-XCT tc nb VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 10 uA tail
-XC3 dc dc VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ mirror diode
-XC4 csk dc VDD VDD sg13_lv_pmos w=2u l=1u ng=1 $ mirror output
-XCC csk VSS cap_cmim w=12u l=12u $ 0.2 pF dominant pole of the common-mode loop
+XC1 dc ocm c1s VSS sg13_lv_nmos w=8u l=1u ng=2 $ mid-rail input, L = 1 um
+XC2 pcm vcm c2s VSS sg13_lv_nmos w=8u l=1u ng=2 $ matched to XC1
+XRD1 c1s tc VSS rsil w=0.5u l=1429u $ 20 kohm, halves the gm
+XRD2 c2s tc VSS rsil w=0.5u l=1429u $ matched to XRD1
+XCT tc nb VSS VSS sg13_lv_nmos w=1u l=1u $ 5 uA
+XC3 dc dc VDD VDD sg13_lv_pmos w=1u l=2u $ diode
+XC4 pcm dc VDD VDD sg13_lv_pmos w=1u l=2u $ mirror output
+* Compensate across the injection stage to the centre tap. The 15 kohm of the tap is the
+* nulling resistor. A cap from pcm to a rail leaves two integrators in the loop.
+XCC pcm ocm cap_cmim w=25u l=25u $ 0.94 pF Miller, 69 degrees at typical
 
 * wire loads
-C1 gp VSS cparasitic c=10f
-C2 gn VSS cparasitic c=10f
-C3 d1n VSS cparasitic c=10f
-C4 d1p VSS cparasitic c=10f
-C5 s2p VSS cparasitic c=5f
-C6 s2n VSS cparasitic c=5f
-C7 agc_p VSS cparasitic c=20f
-C8 agc_n VSS cparasitic c=20f
-C9 csk VSS cparasitic c=10f
+XW1 gp VSS cparasitic c=10f
+XW2 gn VSS cparasitic c=10f
+XW3 d1n VSS cparasitic c=10f
+XW4 d1p VSS cparasitic c=10f
+XW5 s2 VSS cparasitic c=5f
+XW6 ocm VSS cparasitic c=5f
+XW7 agc_p VSS cparasitic c=20f
+XW8 agc_n VSS cparasitic c=20f
+XW9 pcm VSS cparasitic c=10f
 .ends tm_vga

@@ -58,7 +58,7 @@ RD2 drive_p vmid 220
 .control
 save v(hb) v(cfix) v(cs) v(pwm) i(vdd)
 tran 2n $&tstop 0 4n
-rusage cputime
+rusage time
 
 * write only what the measurement reads
 let swv = v(cfix) - v(cs)

@@ -63,7 +63,7 @@ RD2 drive_p vmid 220
 .control
 save v(hb) v(cfix)
 tran 2n $&tstop 0 4n
-rusage cputime
+rusage time
 
 * write only what the measurement reads
 set wr_singlescale

@@ -177,7 +177,7 @@ def test_lock_time_late_lock_unlocks(tmp_path):
 def test_cpu_time_read_from_log(tmp_path):
     path = write(tmp_path / "loop.dat", signals(constant(0.0)))
     log = tmp_path / "run.log"
-    log.write_text("Total CPU time (seconds) = 30.000\nTotal CPU time (seconds) = 150.000\n")
+    log.write_text("Total analysis time (seconds) = 30.000\nTotal analysis time (seconds) = 150.000\n")
     code, figures, _ = run(path, "--log", str(log))
     assert code == 0
     assert figures["cpu_min"] == pytest.approx(2.5, abs=1e-3)
@@ -195,7 +195,7 @@ def test_log_without_cpu_time_fails(tmp_path):
 
 def test_log_from_signoff_dir(tmp_path):
     path = write(tmp_path / "loop.dat", signals(constant(0.0)))
-    (tmp_path / "run.log").write_text("Total CPU time (seconds) = 90\n")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 90\n")
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     code, figures, _ = run(path, env=env)
     assert code == 0

@@ -226,7 +226,7 @@ def cpu_seconds(path):
     if not os.path.isfile(path):
         raise DataError(f"{path} does not exist, so the CPU time is unknown")
     with open(path, errors="replace") as handle:
-        found = re.findall(r"Total CPU time \(seconds\) = *([0-9.eE+-]+)", handle.read())
+        found = re.findall(r"Total analysis time \(seconds\) = *([0-9.eE+-]+)", handle.read())
     if not found:
         raise DataError(f"{path} holds no CPU time from rusage")
     return float(found[-1])

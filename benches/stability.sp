@@ -1,0 +1,72 @@
+* tonus-match loop gains of the feedback amplifiers
+.param vdd=1.2
+
+* Each loop has its own copy of the bias, so the AC sources of one loop cannot reach another.
+VDD vdd 0 {vdd}
+
+* VGA common-mode loop
+* The reference enters the loop at the same pair as the sensed common mode, so the loop gain
+* is T = H/(1 - H) with H = ocm/vcm.
+IBA vdd a_ibias 10u
+XBA vdd 0 a_ibias a_pb a_vcm a_vrefa a_vhi a_t0 a_t1 a_t2 a_t3 a_t4 a_t5 a_t6 a_t7 a_t8 a_t9 a_t10
++ a_t11 a_t12 a_t13 a_t14 a_t15 a_t16 a_t17 a_t18 a_t19 a_t20 a_t21 a_t22 a_t23 a_t24 a_t25 a_t26
++ a_t27 a_t28 a_t29 a_t30 a_t31 tm_bias
+VAMID a_vmid_s 0 {vdd/2}
+RAMID a_vmid_s a_vmid 10
+RASP a_vmid a_sense_p 200
+RASN a_vmid a_sense_n 200
+VACTL a_vc_s 0 0.15
+RACTL a_vc_s a_vctrl 10k
+VAINJ a_vcm_v a_vcm dc 0 ac 1
+XVGA vdd 0 a_ibias a_pb a_vcm_v a_sense_p a_sense_n a_vctrl a_agc_p a_agc_n tm_vga
+VATH a_vth_s 0 {vdd/2 + 0.5*vdd/8}
+RATH a_vth_s a_vth 10k
+XAPWM vdd 0 a_ibias a_pb a_agc_p a_agc_n a_vth a_pwm tm_pwm
+CAPWM a_pwm 0 2p
+XAWP a_agc_p 0 cparasitic c=40f
+XAWN a_agc_n 0 cparasitic c=40f
+
+* AGC error amplifier through its integrating capacitor
+* The integrator is biased at DC through 1 Gohm and the loop is broken at the op amp's
+* input link, with the sampling capacitor off the summing node.
+IBB vdd b_ibias 10u
+XBB vdd 0 b_ibias b_pb b_vcm b_vrefa b_vhi b_t0 b_t1 b_t2 b_t3 b_t4 b_t5 b_t6 b_t7 b_t8 b_t9 b_t10
++ b_t11 b_t12 b_t13 b_t14 b_t15 b_t16 b_t17 b_t18 b_t19 b_t20 b_t21 b_t22 b_t23 b_t24 b_t25 b_t26
++ b_t27 b_t28 b_t29 b_t30 b_t31 tm_bias
+RBPR b_vrefa b_pkref 1k
+RBPK b_vrefa b_pk 1k
+RBPW b_phw 0 100
+VBPR b_phr_s 0 {vdd}
+RBPR2 b_phr_s b_phr 100
+XERR vdd 0 b_ibias b_pb b_vcm b_pk b_pkref b_phw b_phr b_vctrl tm_erramp
+XBL b_vctrl 0 cap_cmim w=9u l=9u
+XBW b_vctrl 0 cparasitic c=20f
+RBDC b_vctrl xerr.vg 1g
+VBINJ xerr.vgi xerr.vg dc 0 ac 1
+
+.control
+op
+ac dec 40 10 2g
+
+* VGA common-mode loop
+let h = v(xvga.ocm)/v(a_vcm_v)
+let vga_loop = h/(1 - h)
+let vga_db = db(vga_loop)
+let vga_phase = 180/pi*cph(vga_loop)
+meas ac vga_unity_hz when vga_db=0 fall=1
+meas ac vga_phase_unity find vga_phase at=$&vga_unity_hz
+let phase_margin_deg = 180 + vga_phase_unity
+echo "loop vga_cm"
+print phase_margin_deg
+
+* AGC error amplifier
+let erramp_loop = -v(xerr.vg)/v(xerr.vgi)
+let erramp_db = db(erramp_loop)
+let erramp_phase = 180/pi*cph(erramp_loop)
+meas ac erramp_unity_hz when erramp_db=0 fall=1
+meas ac erramp_phase_unity find erramp_phase at=$&erramp_unity_hz
+let phase_margin_deg = 180 + erramp_phase_unity
+echo "loop erramp"
+print phase_margin_deg
+.endc
+.end

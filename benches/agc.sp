@@ -1,5 +1,5 @@
 * tonus-match AGC amplitude over the sense range
-.param tseg0=12u tseg=7.2u
+.param tseg0=12u tseg=6.4u
 .param t1={tseg0} t2={tseg0+tseg} t3={tseg0+2*tseg} t4={tseg0+3*tseg} t5={tseg0+4*tseg}
 .csparam t1={t1}
 .csparam t2={t2}
@@ -17,9 +17,10 @@ VRSTN rstn_s 0 pwl(0 0 1u {vdd})
 RRSTN rstn_s rstn 1k
 RSTB tstrobe 0 1k
 
-* sense, stepped in amplitude at zero crossings
-VENV env 0 pwl(0 0.063 {t1} 0.063 {t1+1n} 0.084 {t2} 0.084 {t2+1n} 0.112 {t3} 0.112 {t3+1n} 0.150
-+ {t4} 0.150 {t4+1n} 0.200 {t5} 0.200)
+* sense, stepped down from 200 mV at zero crossings
+* The loop starts at 200 mV because vctrl leaves the power-up ramp near the upper rail, where the gain is lowest.
+VENV env 0 pwl(0 0.200 {t1} 0.200 {t1+1n} 0.150 {t2} 0.150 {t2+1n} 0.112 {t3} 0.112 {t3+1n} 0.084
++ {t4} 0.084 {t4+1n} 0.063 {t5} 0.063)
 BSP sense_s vmid v=v(env)*sin(2*pi*1.25e6*time)
 RSP sense_s sense_p 200
 RSN vmid sense_n 200
@@ -59,32 +60,34 @@ save v(agc_p) v(agc_n) v(vcm) v(vctrl) v(pk) v(pkref) i(vdd)
 tran 1n $&t5 0 2n
 rusage cputime
 
-* measure each segment over its last two periods
+* measure each step over its last two periods, and the two before them for drift
 let a0 = vsup/8
-compose vsense_list values 63 84 112 150 200
-let k = 0
-foreach seg 1 2 3 4 5
+compose vsense_list values 200 150 112 84 63
+foreach seg 5 4 3 2 1
  let te = t$seg
  let ts = te - 1.6e-6
+ let tp = te - 3.2e-6
  meas tran pmax max v(agc_p) from=$&ts to=$&te
  meas tran pmin min v(agc_p) from=$&ts to=$&te
  meas tran nmax max v(agc_n) from=$&ts to=$&te
  meas tran nmin min v(agc_n) from=$&ts to=$&te
+ meas tran qmax max v(agc_p) from=$&tp to=$&ts
+ meas tran qmin min v(agc_p) from=$&tp to=$&ts
  meas tran vcmavg avg v(vcm) from=$&ts to=$&te
  meas tran vc avg v(vctrl) from=$&ts to=$&te
  let amp = (pmax - pmin + nmax - nmin)/4
  let amplitude_dev_pct = 100*(amp - a0)/a0
+ let drift_pct = 100*((pmax - pmin) - (qmax - qmin))/(2*a0)
  let cm_mv = 1000*((pmax + pmin)/2 - vcmavg)
  let vctrl_v = vc
- let vsense_mv = vsense_list[k]
- print vsense_mv amplitude_dev_pct cm_mv vctrl_v
- let k = k + 1
+ let vsense_mv = vsense_list[$seg - 1]
+ print vsense_mv amplitude_dev_pct drift_pct cm_mv vctrl_v
 end
 
 * distortion of agc_p - agc_n at 200 mV, two periods by DFT
 linearize v(agc_p) v(agc_n)
 let tw = time
-let win = (tw ge (t5 - 1.6e-6)) * (tw lt t5)
+let win = (tw ge (t1 - 1.6e-6)) * (tw lt t1)
 let vd = (v(agc_p) - v(agc_n))*win
 let f0 = 1.25e6
 let h1 = sqrt(mean(vd*cos(2*pi*f0*tw))^2 + mean(vd*sin(2*pi*f0*tw))^2)

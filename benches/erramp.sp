@@ -57,7 +57,7 @@ foreach d 0.005 -0.005
  meas tran v1 find v(vctrl) at=1.6u
  meas tran v2 find v(vctrl) at=4.0u
  let step_mv = 1000*(v2 - v1)/3
- let design_step_mv = 2000*$d
+ let design_step_mv = 1000*$d
  print step_mv design_step_mv
 end
 

@@ -30,7 +30,8 @@ XS5 vr phrb pkref VDD sg13_lv_pmos w=1u l=0.5u $ same switch as XS2
 XCR vr VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF, holds the reference through phw
 
 * integrating capacitor
-XCI vg vctrl cap_cmim w=12.9u l=12.9u $ 0.25 pF, C_s/C_i = 2 for a loop gain near 0.5 a period
+* Hold the step near half of pk - pkref a period, because the VGA slope reaches 2 V/V near lock.
+XCI vg vctrl cap_cmim w=18.3u l=18.3u $ 0.5 pF, C_s/C_i = 1
 
 * op amp
 XRL vg vgi VSS rsil w=1u l=1u $ 25 ohm link, loop-gain injection point of the testbenches

@@ -54,8 +54,10 @@ XPA9 pk rst VSS VSS sg13_lv_nmos w=1u l=0.13u $ reset to VSS in the 10 ns slot
 XPA10 pk VSS cap_cmim w=25.8u l=25.8u $ 1 pF write capacitor, twice the sampling capacitor
 
 * replica path for vrefa, a copy of the signal path
+* The replica meets vrefa as a step and keeps charging to the end of phw, while the signal path
+* stops at the peak. XRA2 is made wider so pkref settles about 5 mV lower, which cancels that difference.
 XRA1 ro vrefa rt VSS sg13_lv_nmos w=4u l=1u ng=2 $ copy of XPA1
-XRA2 rm pkref rt VSS sg13_lv_nmos w=4u l=1u ng=2 $ copy of XPA2
+XRA2 rm pkref rt VSS sg13_lv_nmos w=4.34u l=1u ng=2 $ 8.5 % wider than XPA2, pkref about 5 mV low
 XRA3 rt nb VSS VSS sg13_lv_nmos w=2u l=1u $ copy of XPA3
 XRA4 rm rm VDD VDD sg13_lv_pmos w=16u l=2u ng=4 $ copy of XPA4
 XRA5 ro rm VDD VDD sg13_lv_pmos w=16u l=2u ng=4 $ copy of XPA5

@@ -9,8 +9,8 @@ XMPREF pb pb VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ unit PMOS, 10 uA at pb
 * bias decoupling
 * Slicer and comparator edges couple into the shared mirror gates through Cgd. Both gates are
 * held by 2 pF against their own rail, which keeps the kicks off the AGC and the integrator.
-XCNB IBIAS VSS cap_cmim w=36.5u l=36.5u $ 2 pF, pole near 10 MHz with the diode's gm
-XCPB pb VDD cap_cmim w=36.5u l=36.5u $ 2 pF against VDD, the PMOS gate's own rail
+XDCN IBIAS VSS cap_cmim w=36.5u l=36.5u $ 2 pF, pole near 10 MHz with the diode's gm
+XDCP pb VDD cap_cmim w=36.5u l=36.5u $ 2 pF against VDD, the PMOS gate's own rail
 * ladder VSS to VDD, 48 kohm
 * Each rsil adds 9 ohm um of head resistance over its width, which the lengths below include.
 XRL0 VSS vcm VSS rsil w=0.5u l=1781.5u $ 24 kohm, half the ladder with its two heads, sets vcm = VDD/2

@@ -1,4 +1,180 @@
 * tm_ped
 .subckt tm_ped VDD VSS nb pb vcm vhi t31 SENSE_P SENSE_N DRIVE_P DRIVE_N RSTN TSTROBE vsum sq_s XORQ DRVQ
-XRHOLD vcm vsum VSS rsil w=1u l=5u $ placeholder, ties vsum to vcm until the detector is drawn
+
+* sense slicer
+XSA1 sa1 SENSE_P sat VSS sg13_lv_nmos w=4u l=1u ng=2 $ L=1u keeps Vgs low at mid-rail, slow
+XSA2 sa2 SENSE_N sat VSS sg13_lv_nmos w=4u l=1u ng=2 $ matched to XSA1
+XSA3 sa1 sa1 VDD VDD sg13_lv_pmos w=2u l=0.13u $ short L for a fast mirror pole
+XSA4 sa2 sa1 VDD VDD sg13_lv_pmos w=2u l=0.13u $ mirror output
+XSA5 sat nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ tail 20 uA, two units
+XSA6 sa3 sa2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 $ twice XSA4, 20 uA at balance
+XSA7 sa3 nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ second-stage sink 20 uA
+XSA8 s sa3 VSS VSS sg13_lv_nmos w=1u l=0.13u $ squaring inverter
+XSA9 s sa3 VDD VDD sg13_lv_pmos w=2u l=0.13u $ squaring inverter
+
+* drive delay match
+* The sense crosses zero at 0.5 to 1.6 mV/ns and meets the full linear delay of its slicer, while the
+* overdriven drive slicer is about 1.7 ns faster. An RC on both drive pins delays the drive by the same amount.
+XRD1 DRIVE_P dpf VSS rsil w=1u l=284u $ 2 kohm with heads
+XCD1 dpf VSS cap_cmim w=25.8u l=25.8u $ 1 pF, 2 ns with XRD1
+XRD2 DRIVE_N dnf VSS rsil w=1u l=284u $ same as XRD1 for a balanced input
+XCD2 dnf VSS cap_cmim w=25.8u l=25.8u $ same as XCD1
+
+* drive slicer, a copy of the sense slicer
+XDA1 da1 dpf dat VSS sg13_lv_nmos w=4u l=1u ng=2 $ same as XSA1 for equal delay
+XDA2 da2 dnf dat VSS sg13_lv_nmos w=4u l=1u ng=2 $ same as XSA2
+XDA3 da1 da1 VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as XSA3
+XDA4 da2 da1 VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as XSA4
+XDA5 dat nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ same as XSA5
+XDA6 da3 da2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 $ same as XSA6
+XDA7 da3 nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ same as XSA7
+XDA8 d da3 VSS VSS sg13_lv_nmos w=1u l=0.13u $ same as XSA8
+XDA9 d da3 VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as XSA9
+
+* complements, equal loads on both slicers
+XIS1 sn s VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
+XIS2 sn s VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum inverter
+XID1 dn d VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ same as XIS1
+XID2 dn d VDD VDD sg13_lv_pmos w=1u l=0.13u $ same as XIS2
+
+* XNOR, high while the slicers agree
+XX1 xa s VSS VSS sg13_lv_nmos w=1u l=0.13u $ pull-down s and dn
+XX2 xnr dn xa VSS sg13_lv_nmos w=1u l=0.13u $ pull-down s and dn
+XX3 xb sn VSS VSS sg13_lv_nmos w=1u l=0.13u $ pull-down sn and d
+XX4 xnr d xb VSS sg13_lv_nmos w=1u l=0.13u $ pull-down sn and d
+XX5 xc sn VDD VDD sg13_lv_pmos w=2u l=0.13u $ pull-up both high
+XX6 xnr dn xc VDD sg13_lv_pmos w=2u l=0.13u $ pull-up both high
+XX7 xd s VDD VDD sg13_lv_pmos w=2u l=0.13u $ pull-up both low
+XX8 xnr d xd VDD sg13_lv_pmos w=2u l=0.13u $ pull-up both low
+
+* balanced output into the filters
+XXB1 xor xnr VSS VSS sg13_lv_nmos w=1u l=0.13u $ predriver
+XXB2 xor xnr VDD VDD sg13_lv_pmos w=2u l=0.13u $ predriver
+XXB3 xo xor VSS VSS sg13_lv_nmos w=4u l=0.13u $ about 150 ohm on
+XXB4 xo xor VDD VDD sg13_lv_pmos w=11u l=0.13u ng=2 $ wider by the mobility ratio to match XXB3
+
+* prefilter of the integral path
+XRF1 xo pf1 VSS rsil w=0.5u l=2857u $ 40 kohm
+XCF1 pf1 VSS cap_cmim w=81.6u l=81.6u $ 10 pF
+XRF2 pf1 pf2 VSS rsil w=0.5u l=2857u $ 40 kohm
+XCF2 pf2 VSS cap_cmim w=81.6u l=81.6u $ 10 pF
+
+* OTA bias and freeze
+* Freeze turns the cascodes off and grounds the mirror gate, so the pair and the sources keep running into
+* the fold nodes and V_OEA sees only off devices. Cutting the sources instead left the fold nodes to
+* discharge, and the OTA took microseconds to restart.
+XFZ1 nb frzn ntg VSS sg13_lv_nmos w=1u l=1u $ pass at bias level, no DC current
+XFZ2 ntg frz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ cuts the clamps and the cascode bias
+XFZ6 pc frzn VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ turns the cascodes off so the fold nodes cannot bleed into V_OEA
+XFZ4 om frz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ grounds the floating mirror gate, else it bleeds V_OEA
+XOA1 pg nb VSS VSS sg13_lv_nmos w=0.5u l=12u $ same as the tail, so the fold current tracks it at every corner
+XOA2 pg pg VDD VDD sg13_lv_pmos w=20u l=10u $ diode of the PMOS sources
+XOA3 pc ntg VSS VSS sg13_lv_nmos w=0.5u l=30u $ cascode bias feed, about 0.15 uA
+XOA4 pc pc VDD VDD sg13_lv_pmos w=0.5u l=5u $ small W/L, Vsg 0.2 V above the cascodes
+
+* folded-cascode integrator OTA
+XOI1 f1 pf2 ot VSS sg13_lv_nmos w=20u l=8u ng=4 $ large area for offset, weak inversion for gm/C
+XOI2 f2 vcm ot VSS sg13_lv_nmos w=20u l=8u ng=4 $ matched to XOI1
+XOI3 ot nb VSS VSS sg13_lv_nmos w=0.5u l=12u $ tail about 0.35 uA sets gm near 5 uS
+XOI4 f1 pg VDD VDD sg13_lv_pmos w=20u l=10u $ source equal to the tail, weak inversion leaves 0.2 V for the fold
+XOI5 f2 pg VDD VDD sg13_lv_pmos w=20u l=10u $ matched to XOI4, area for offset
+XOI6 om pc f1 VDD sg13_lv_pmos w=2u l=1u $ cascode
+XOI7 oea pc f2 VDD sg13_lv_pmos w=2u l=1u $ cascode
+XOI8 om om VSS VSS sg13_lv_nmos w=0.5u l=20u $ long mirror, low gm/I for offset, small gate for a fast restart
+XOI9 oea om VSS VSS sg13_lv_nmos w=0.5u l=20u $ matched to XOI8
+XCI oea VSS cap_cmim w=163u l=163u $ 40 pF integrating capacitor
+
+* V_OEA clamps
+* Each comparator drains the fold current on the side that would move V_OEA out of range. An inverter
+* follows the comparator because the comparator output cannot fall below its tail node.
+XCH1 cha oea cht VSS sg13_lv_nmos w=1u l=1u $ comparator pair at mid-rail
+XCH2 chb vhi cht VSS sg13_lv_nmos w=1u l=1u $ gate only, no DC current from the tap
+XCH3 chb chb VDD VDD sg13_lv_pmos w=1u l=1u $ mirror diode on the reference side
+XCH4 cha chb VDD VDD sg13_lv_pmos w=1u l=1u $ high while V_OEA is below vhi
+XCH5 cht ntg VSS VSS sg13_lv_nmos w=0.5u l=12u $ tail about 0.35 uA
+XCH6 chn cha VSS VSS sg13_lv_nmos w=0.5u l=1u $ weak NMOS lifts the inverter threshold
+XCH7 chn cha VDD VDD sg13_lv_pmos w=1u l=0.13u $ inverter
+XCH8 f2 chn chs VSS sg13_lv_nmos w=0.5u l=0.13u $ clamp switch
+XCH9 chs ntg VSS VSS sg13_lv_nmos w=1u l=12u $ twice the tail, more than the fold current
+XCL1 cla oea clt VSS sg13_lv_nmos w=1u l=1u $ comparator pair at mid-rail
+XCL2 clb vcm clt VSS sg13_lv_nmos w=1u l=1u $ gate only
+XCL3 cla cla VDD VDD sg13_lv_pmos w=1u l=1u $ mirror diode on the V_OEA side
+XCL4 clb cla VDD VDD sg13_lv_pmos w=1u l=1u $ high while V_OEA is above vcm
+XCL5 clt ntg VSS VSS sg13_lv_nmos w=0.5u l=12u $ tail about 0.35 uA
+XCL6 cln clb VSS VSS sg13_lv_nmos w=0.5u l=1u $ weak NMOS lifts the inverter threshold
+XCL7 cln clb VDD VDD sg13_lv_pmos w=1u l=0.13u $ inverter
+XCL8 f1 cln cls VSS sg13_lv_nmos w=0.5u l=0.13u $ clamp switch
+XCL9 cls ntg VSS VSS sg13_lv_nmos w=1u l=12u $ twice the tail, more than the fold current
+
+* preset to mid-range while RSTN is low
+XRS1 rstb RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ reset inverter
+XRS2 rstb RSTN VDD VDD sg13_lv_pmos w=1u l=0.13u $ reset inverter
+XRS3 t31 rstb oea VSS sg13_lv_nmos w=1u l=1u $ long L conducts at mid-rail and leaks little
+XRS4 t31 RSTN oea VDD sg13_lv_pmos w=2u l=1u $ parallel PMOS
+
+* V_OEA follower
+XBU1 bm oea bt VSS sg13_lv_nmos w=20u l=1u ng=4 $ wide for gm against the 160 kohm load
+XBU2 vb vb bt VSS sg13_lv_nmos w=20u l=1u ng=4 $ feedback side
+XBU3 bm bm VDD VDD sg13_lv_pmos w=16u l=1u ng=4 $ mirror diode
+XBU4 vb bm VDD VDD sg13_lv_pmos w=16u l=1u ng=4 $ mirror output
+XBU5 bt nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ tail 40 uA, four units
+
+* proportional path and sum
+XRP1 xo pp VSS rsil w=0.5u l=2857u $ 40 kohm
+XCP pp VSS cap_cmim w=115.5u l=115.5u $ 20 pF, first ripple pole
+XRP2 pp vsum VSS rsil w=0.5u l=2857u $ 40 kohm, with XRP1 weight 0.5 against XRB1 and XRB2
+XRB1 vb vbm VSS rsil w=0.5u l=2857u $ 40 kohm
+XRB2 vbm vsum VSS rsil w=0.5u l=2857u $ 40 kohm, weight 0.5 of V_OEA
+XCS vsum VSS cap_cmim w=115.5u l=115.5u $ 20 pF, second ripple pole
+
+* drive-activity timers, one reset by each drive level
+XHC1 h1 pb VDD VDD sg13_lv_pmos w=0.5u l=8u $ about 0.15 uA charge current
+XHC2 h2 pb VDD VDD sg13_lv_pmos w=0.5u l=8u $ about 0.15 uA charge current
+XHR1 h1 d VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ resets h1 while the drive is high
+XHR2 h2 dn VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ resets h2 while the drive is low
+XHK1 h1 VSS cap_cmim w=18u l=18u $ 0.5 pF, trips after about 2 us without an edge
+XHK2 h2 VSS cap_cmim w=18u l=18u $ 0.5 pF
+XHI1 a1 h1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ timer threshold
+XHI2 a1 h1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ timer threshold
+XHI3 a2 h2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ timer threshold
+XHI4 a2 h2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ timer threshold
+XST1 stn TSTROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ strobe inverter
+XST2 stn TSTROBE VDD VDD sg13_lv_pmos w=1u l=0.13u $ strobe inverter
+
+* freeze while TSTROBE is high, RSTN is low or a timer has expired
+XNA1 frz stn na1 VSS sg13_lv_nmos w=1u l=0.13u $ NAND4 stack
+XNA2 na1 a1 na2 VSS sg13_lv_nmos w=1u l=0.13u $ NAND4 stack
+XNA3 na2 a2 na3 VSS sg13_lv_nmos w=1u l=0.13u $ NAND4 stack
+XNA4 na3 RSTN VSS VSS sg13_lv_nmos w=1u l=0.13u $ NAND4 stack
+XNA5 frz stn VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND4 pull-up
+XNA6 frz a1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND4 pull-up
+XNA7 frz a2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND4 pull-up
+XNA8 frz RSTN VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND4 pull-up
+XNI1 frzn frz VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ freeze complement
+XNI2 frzn frz VDD VDD sg13_lv_pmos w=1u l=0.13u $ freeze complement
+
+* output buffers
+XOB1 sq_s sn VSS VSS sg13_lv_nmos w=1u l=0.13u $ sq_s for the peak detector
+XOB2 sq_s sn VDD VDD sg13_lv_pmos w=2u l=0.13u $ sq_s for the peak detector
+XOB3 DRVQ dn VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drive copy for the controller
+XOB4 DRVQ dn VDD VDD sg13_lv_pmos w=1u l=0.13u $ drive copy for the controller
+XOB5 xorb xor VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ XOR copy for the controller
+XOB6 xorb xor VDD VDD sg13_lv_pmos w=1u l=0.13u $ XOR copy for the controller
+XOB7 XORQ xorb VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ XOR copy for the controller
+XOB8 XORQ xorb VDD VDD sg13_lv_pmos w=1u l=0.13u $ XOR copy for the controller
+
+* wire loads
+XCw1 sa2 VSS cparasitic c=5f
+XCw2 da2 VSS cparasitic c=5f
+XCw3 sa3 VSS cparasitic c=5f
+XCw4 da3 VSS cparasitic c=5f
+XCw5 s VSS cparasitic c=10f
+XCw6 d VSS cparasitic c=10f
+XCw7 xnr VSS cparasitic c=10f
+XCw8 xo VSS cparasitic c=20f
+XCw9 oea VSS cparasitic c=10f
+XCw10 vb VSS cparasitic c=10f
+XCw11 frz VSS cparasitic c=5f
+XCw12 f1 VSS cparasitic c=5f
+XCw13 f2 VSS cparasitic c=5f
 .ends tm_ped

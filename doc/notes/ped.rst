@@ -1,0 +1,218 @@
+Phase-error detector and loop filter (tm_ped)
+=============================================
+
+Design
+------
+
+tm_ped compares the sensed tank voltage with the half-bridge drive and turns the phase error into
+the threshold voltage vsum. Two identical continuous-time slicers square SENSE and DRIVE. Each slicer
+is an NMOS pair (L = 1 um at mid-rail) with a mirror load, a PMOS common-source stage and an
+inverter, at 40 uA a stage. A static XNOR follows, with a strong inverter (xo) whose pull-up and
+pull-down are sized to the same on-resistance, so the average of xo is linear in the phase. At lock
+the sense lags the drive by 90 degrees and the xo average equals vcm. More lag lowers the average and
+vsum falls.
+
+The sense crosses zero at 0.5 to 1.6 mV/ns and sees the whole linear delay of its slicer, while the
+drive slicer is overdriven and about 1.7 ns faster. A 2 kohm, 1 pF rsil/cmim section on each drive
+pin (XRD1, XCD1, XRD2, XCD2) delays the drive by the same amount. The slicers themselves stay
+identical.
+
+xo feeds two rsil/cmim branches:
+
+* the integral path, 40 kohm and 10 pF twice (poles near 0.95 and 6.5 Mrad/s), into the OTA;
+* the proportional path, 40 kohm and 20 pF twice, whose far end is vsum. A 5-transistor follower
+  (40 uA) copies V_OEA and drives vsum through 80 kohm, so
+  vsum = vcm + 0.5·(V_OEA − vcm) + 0.5·(filtered xo − vcm).
+
+The integrator is a folded-cascode OTA into 40 pF. Its NMOS input pair (w = 20 um, L = 8 um) runs
+in weak inversion at a tail of about 0.35 uA, which sets gm/C near 124e3 rad/s. The PMOS sources
+carry the same current as the tail from an identical NMOS device, so the fold nodes track the tail
+at every corner. The mirror at the bottom is long (L = 20 um) for a low gm/I, which keeps its share
+of the offset small.
+
+Two comparators clamp V_OEA to vcm .. vhi. Each drains the fold current on the side that would push
+V_OEA further, through an inverter and a switch, so no clamp device touches V_OEA and the ladder taps
+see only gates.
+
+Freeze turns the PMOS cascodes off (pc to VDD), grounds the mirror gate and cuts the clamp bias. The
+input pair and the sources keep running into the fold nodes, so the OTA restarts within the cascode
+bias settling. Freeze is asserted by TSTROBE high, by RSTN low, or by either drive-activity timer.
+Each timer charges 0.5 pF with about 0.15 uA and is reset by one drive level, so it trips after
+about 1.3 to 1.6 us without a drive edge. RSTN low also connects V_OEA to t31 (mid-range) through a
+long-L transmission gate.
+
+Ports
+-----
+
+========== ========= =====================================================================
+Pin        Direction Use
+========== ========= =====================================================================
+nb, pb     input     NMOS and PMOS bias references (10 uA units)
+vcm        input     integrator reference and low clamp (ladder tap, gates only)
+vhi        input     high clamp (ladder tap, gate only)
+t31        input     V_OEA preset level (ladder tap, conducts only while RSTN is low)
+SENSE_P/N  input     sense, pseudo-differential
+DRIVE_P/N  input     drive, pseudo-differential, through the delay-match RC
+RSTN       input     presets V_OEA and freezes the OTA while low
+TSTROBE    input     freezes the OTA while high
+vsum       output    0.5·V_OEA + 0.5·filtered detector, into tm_tdac
+sq_s       output    sense slicer square for tm_peak
+XORQ, DRVQ output    XOR and drive slicer copies for the test controller
+========== ========= =====================================================================
+
+Benches
+-------
+
+You run the benches from the project root, for example::
+
+    signoff sim signoff/tonus_match.toml ped_block --corner typ_1p20V_27C
+    signoff sim signoff/tonus_match.toml ped --corner slow_1p08V_0C --at vsense=0.063 --samples 4
+    signoff sim signoff/tonus_match.toml stab_ped --corner fast_1p32V_85C
+
+Without ``--samples`` the ped bench runs the 30 mismatch samples of the row at both amplitudes, 60
+runs of about 33 CPU seconds each, so pass ``--samples`` and ``-j 2`` while you work.
+
+ped_block is a set of short transients. It prints the xo average at lags of 60, 90 and 120 degrees
+(detector gain and detector offset), the slicer delays at 63 and 200 mV, the hysteresis from a slow
+5 mV sine, gm/C from the V_OEA rates at 88 and 92 degrees, the clamp overshoot from full-scale
+detector outputs, the V_OEA rate after a drive stop and after TSTROBE rises, and the supply current
+of tm_ped alone. The filters start at mid-rail through ``.ic`` to keep each run to a few us.
+
+ped is the servo of the ped_offset row. For the first 5 us the lag is fixed at 90 degrees while the
+prefilter and the OTA leave their start-up transient. Then a behavioural source in the bench shifts
+the sense phase by kphi = 5 rad/V times the change of V_OEA, and the tm_ped integrator drives the lag
+to its null. The bench averages the lag over two XOR periods and prints offset_deg = null lag − 90
+and drift_deg, the change against the previous two periods (below 0.01 degree in every run so far).
+SENSE is driven as in the loop bench. vsum is loaded with the tm_tdac loop path and the 2 pF V_TH
+capacitor, not the whole tree, to keep a sample near 33 CPU seconds.
+
+stab_ped breaks the V_OEA follower loop at the gate of its feedback device and prints
+phase_margin_deg. The follower closes on a single internal net, so the bench holds a copy of
+XBU1 to XBU5 with its load. Keep the copy equal to the cell. The OTA has no common-mode loop and the
+clamps are switched, so the follower is the only linear loop.
+
+Results
+-------
+
+Block figures, ped_block at each corner (nominal models):
+
+========================================= ========= ========= ========= ==============
+Figure                                    typ       slow      fast      budget
+========================================= ========= ========= ========= ==============
+detector gain / (VDD/pi)                  0.998     0.997     0.998     1
+detector offset at 90 deg, 200 mV (deg)   0.24      −0.02     0.38
+detector offset at 90 deg, 63 mV (deg)    0.02      −0.44     0.20
+sense slicer delay 200 / 63 mV (ns)       2.62/3.14 3.17/4.08 2.57/3.00
+drive slicer delay, with its RC (ns)      3.30      3.70      3.15
+delay mismatch at 200 mV (ns)             −0.68     −0.53     −0.58     ≤ 0.25
+delay mismatch at 63 mV (ns)              −0.16     0.38      −0.15     ≤ 0.6
+hysteresis (mV)                           0.062     0.050     0.061     ≤ 0.5
+gm/C (1/s)                                124.5e3   129.3e3   109.6e3   124e3
+OTA systematic offset (mV)                1.48      0.88      2.15
+clamp overshoot above vhi (mV)            11.3      7.2       16.0
+clamp undershoot below vcm (mV)           −9.5      −6.6      −12.1
+hold trips after the last edge (us)       1.42      1.55      1.30      2
+V_OEA leakage in hold (nA)                −0.02     0.02      −0.78     ≤ 1 at fast
+V_OEA leakage in freeze (nA)              −0.02     0.03      −0.70     ≤ 1 at fast
+V_TH ripple, peak to peak (mV)            9.4       6.8       11.9      ≤ 2
+tm_ped supply current (uA)                168       143       188       420
+========================================= ========= ========= ========= ==============
+
+The OTA systematic offset is derived from the two gm/C runs and includes prefilter settling, so
+read it as an estimate. The ped servo reads the offset of the whole chain directly.
+
+Phase offset, ped bench:
+
+======================== ================================ ============================
+Case                     Run                              offset_deg
+======================== ================================ ============================
+typ, 63 mV, nominal      scratch copy of the deck         −0.20
+typ, 200 mV, nominal     scratch copy of the deck         0.08
+slow, 63 mV, nominal     scratch copy of the deck         −0.59
+slow, 200 mV, nominal    scratch copy of the deck         −0.06
+slow, 63 mV, 30 samples  ``--at vsense=0.063``            mean −0.62, sigma 0.165,
+                                                          mean ± 3 sigma −1.12 .. −0.13
+slow, 200 mV, 4 samples  ``--at vsense=0.2 --samples 4``  sigma 0.14,
+                                                          mean ± 3 sigma −0.47 .. 0.37
+======================== ================================ ============================
+
+The nominal cases were run from a copy of the deck with the nominal model sections, because
+signoff takes no single sample.
+
+Follower loop, stab_ped: DC loop gain 23.4, 24.1 and 22.3 dB, unity gain near 200 MHz, phase margin
+93.5, 92.7 and 94.7 degrees at typ, slow and fast.
+
+Open items
+----------
+
+* The delay mismatch at 200 mV is −0.5 to −0.7 ns against 0.25 ns. The drive RC is a fixed delay,
+  while the sense delay grows by 0.5 to 0.9 ns from 200 to 63 mV. The RC is set to balance the
+  two amplitudes at the slow corner, which binds the ped_offset row. A faster slicer (resistively
+  loaded low-gain stages) is the real fix.
+* The V_TH ripple is 7 to 12 mV peak to peak against 2 mV. The proportional branch has poles near
+  0.4 and 2.5 Mrad/s, and more filtering there costs loop phase or capacitance.
+* The follower loop gain of about 15 against the 160 kohm sum load compresses the V_OEA to vsum
+  mapping by about 6%.
+* The clamps overshoot by 7 to 16 mV, the comparator offset and its inverter threshold.
+* The hold trips after 1.3 to 1.6 us instead of 2 us.
+* The leakage at fast, 85 C is 0.7 to 0.8 nA, inside 1 nA. Between two versions of the follower
+  it scaled with the gate area of the follower input XBU1 (20 um2), so that gate leakage is the
+  likely path. A smaller input device cuts it at the cost of follower gain.
+* The cell holds about 103 pF of cmim (prefilter 20, integrator 40, proportional path 40, timers and
+  drive RC 3), against about 70 pF for the whole IP in the area budget.
+* After a large step the OTA recovers through its 0.15 pF mirror gate at about 0.17 uA, so a
+  release from freeze or saturation moves V_OEA by about a millivolt.
+
+Design failures
+---------------
+
+Each item gives the cause and the fix that is now in the cell or bench.
+
+Clamp switches conducted in normal operation
+    The 5-transistor comparator output cannot fall below its tail node, about 0.43 V, so the clamp
+    switch drained 0.33 uA from the fold node at all times. An inverter with a weak NMOS now sits
+    between each comparator and its switch. Seen in the operating point of
+    ``signoff sim signoff/tonus_match.toml ped_block --corner typ_1p20V_27C``.
+
+V_OEA bled 1.3 nA in hold at typical
+    The frozen mirror gate floated and discharged through its own diode, and the output device
+    copied that current from V_OEA. XFZ4 now grounds the mirror gate during freeze.
+
+The OTA did not integrate at the fast corner
+    The fold current came from an NMOS of a different length than the tail, and at fast, 85 C it
+    fell below half the tail current. The fold nodes collapsed and V_OEA stood still (run rate
+    0 mV/us in ped_block at fast_1p32V_85C). The source diode is now fed by a device equal to the
+    tail.
+
+The OTA took microseconds to restart after a freeze
+    Two freeze schemes failed. Lifting the PMOS source gate to VDD left 5 pF of gate to recover at
+    0.35 uA. Opening the sources at their top let the fold nodes discharge, and they recharged at
+    0.17 uA. In both cases V_OEA did not move for the first 2 us after RSTN. Freeze now only turns
+    the cascodes off, so the fold nodes stay at their level.
+
+Hold leakage from short switches
+    Source switches of L = 0.13 um leaked about 0.8 nA into V_OEA at typical. They were removed with
+    the scheme above.
+
+Follower gain of 7
+    A 10 uA follower against the 160 kohm sum load compressed the vsum range by 12%. The follower
+    now runs at 40 uA with a wide pair (loop gain about 15, stab_ped).
+
+Phase offset of −1.7 to −1.9 degrees at slow, 63 mV
+    The sense slicer meets its full linear delay, 2.7 ns more than the overdriven drive slicer at
+    slow. Doubling the slicer current gained only 0.3 ns. The drive-pin RC brought the slow, 63 mV
+    mean to −0.6 degree.
+
+OTA offset sigma about 0.35 degree
+    With w = 10 um and L = 5 um PMOS sources in weak inversion, the sources referred as much offset
+    to the input as the pair did. The pair (w = 20 um, L = 8 um) and the sources (w = 20 um,
+    L = 10 um) were enlarged, and sigma fell to 0.165 degree in 30 samples.
+
+Servo drift of 0.16 degree at 12 us
+    With the loop closed from the start, the prefilter start-up transient and the release kick
+    from the RSTN freeze carried the lag away and it ringed back for over 10 us. The loop now closes
+    at 5 us from a sample of V_OEA with kphi = 5, and drift_deg is below 0.01 degree at 18 us.
+
+Block bench figures lost between runs
+    ngspice keeps a vector in the plot of its own run, so a figure computed from two runs failed.
+    The bench carries such values in ``set`` variables.

@@ -44,6 +44,28 @@ XBW b_vctrl 0 cparasitic c=20f
 RBDC b_vctrl xerr.vg 1g
 VBINJ xerr.vgi xerr.vg dc 0 ac 1
 
+* V_OEA follower of the phase integrator
+* RSTN low presets V_OEA to t31, which holds the follower at mid-range with no drive.
+IBC vdd c_ibias 10u
+XBC vdd 0 c_ibias c_pb c_vcm c_vrefa c_vhi c_t0 c_t1 c_t2 c_t3 c_t4 c_t5 c_t6 c_t7 c_t8 c_t9 c_t10
++ c_t11 c_t12 c_t13 c_t14 c_t15 c_t16 c_t17 c_t18 c_t19 c_t20 c_t21 c_t22 c_t23 c_t24 c_t25 c_t26
++ c_t27 c_t28 c_t29 c_t30 c_t31 tm_bias
+VCMID c_vmid_s 0 {vdd/2}
+RCMID c_vmid_s c_vmid 10
+RCSP c_vmid c_sense_p 200
+RCSN c_vmid c_sense_n 200
+RCDP c_vmid c_drive_p 200
+RCDN c_vmid c_drive_n 200
+RCRST c_rstn 0 1k
+RCSTB c_tstrobe 0 1k
+XPED vdd 0 c_ibias c_pb c_vcm c_vhi c_t31 c_sense_p c_sense_n c_drive_p c_drive_n c_rstn c_tstrobe
++ c_vsum c_sq_s c_xorq c_drvq tm_ped
+XCTH c_vsum 0 cap_cmim w=36.5u l=36.5u
+CCXQ c_xorq 0 20f
+CCDQ c_drvq 0 20f
+CCSQ c_sq_s 0 30f
+VCINJ xped.vbf xped.vb dc 0 ac 1
+
 .control
 op
 ac dec 40 10 2g
@@ -67,6 +89,16 @@ meas ac erramp_unity_hz when erramp_db=0 fall=1
 meas ac erramp_phase_unity find erramp_phase at=$&erramp_unity_hz
 let phase_margin_deg = 180 + erramp_phase_unity
 echo "loop erramp"
+print phase_margin_deg
+
+* V_OEA follower
+let follower_loop = -v(xped.vb)/v(xped.vbf)
+let follower_db = db(follower_loop)
+let follower_phase = 180/pi*cph(follower_loop)
+meas ac follower_unity_hz when follower_db=0 fall=1
+meas ac follower_phase_unity find follower_phase at=$&follower_unity_hz
+let phase_margin_deg = 180 + follower_phase_unity
+echo "loop ped_follower"
 print phase_margin_deg
 .endc
 .end

@@ -114,7 +114,8 @@ XRS4 t31 RSTN oea VDD sg13_lv_pmos w=2u l=1u $ parallel PMOS
 
 * V_OEA follower
 XBU1 bm oea bt VSS sg13_lv_nmos w=20u l=1u ng=4 $ wide for gm against the 160 kohm load
-XBU2 vb vb bt VSS sg13_lv_nmos w=20u l=1u ng=4 $ feedback side
+XBU2 vb vbf bt VSS sg13_lv_nmos w=20u l=1u ng=4 $ feedback side
+XRBF vb vbf VSS rsil w=1u l=2u $ 23 ohm link, series injection point of the stability bench
 XBU3 bm bm VDD VDD sg13_lv_pmos w=16u l=1u ng=4 $ mirror diode
 XBU4 vb bm VDD VDD sg13_lv_pmos w=16u l=1u ng=4 $ mirror output
 XBU5 bt nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ tail 40 uA, four units

@@ -71,7 +71,9 @@ Results
 
 The figures below come from ``signoff sim signoff/tonus_match.toml BENCH
 --corner CORNER`` on the schematic, for the benches peak, erramp and
-stab_erramp at typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_85C.
+stab_erramp at typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_85C. The stab_erramp
+deck has since been merged into the stability bench, which breaks the same loop
+at the same link.
 
 ============================ ============ ============ ============== ==========
 Figure                       typical      slow         fast           budget

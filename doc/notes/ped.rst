@@ -67,7 +67,7 @@ You run the benches from the project root, for example::
 
     signoff sim signoff/tonus_match.toml ped_block --corner typ_1p20V_27C
     signoff sim signoff/tonus_match.toml ped --corner slow_1p08V_0C --at vsense=0.063 --samples 4
-    signoff sim signoff/tonus_match.toml stab_ped --corner fast_1p32V_85C
+    signoff sim signoff/tonus_match.toml stability --corner fast_1p32V_85C
 
 Without ``--samples`` the ped bench runs the 30 mismatch samples of the row at both amplitudes, 60
 runs of about 33 CPU seconds each, so pass ``--samples`` and ``-j 2`` while you work.
@@ -86,10 +86,10 @@ and drift_deg, the change against the previous two periods (below 0.01 degree in
 SENSE is driven as in the loop bench. vsum is loaded with the tm_tdac loop path and the 2 pF V_TH
 capacitor, not the whole tree, to keep a sample near 33 CPU seconds.
 
-stab_ped breaks the V_OEA follower loop at the gate of its feedback device and prints
-phase_margin_deg. The follower closes on a single internal net, so the bench holds a copy of
-XBU1 to XBU5 with its load. Keep the copy equal to the cell. The OTA has no common-mode loop and the
-clamps are switched, so the follower is the only linear loop.
+The stability bench breaks the V_OEA follower loop at XRBF, a 23 ohm link between the follower
+output and the gate of its feedback device, and prints its phase_margin_deg beside the other loops
+of the IP. It holds RSTN low, so the preset keeps V_OEA at t31 in the operating point. The OTA has no
+common-mode loop and the clamps are switched, so the follower is the only linear loop of tm_ped.
 
 Results
 -------
@@ -139,8 +139,10 @@ slow, 200 mV, 4 samples  ``--at vsense=0.2 --samples 4``  sigma 0.14,
 The nominal cases were run from a copy of the deck with the nominal model sections, because
 signoff takes no single sample.
 
-Follower loop, stab_ped: DC loop gain 23.4, 24.1 and 22.3 dB, unity gain near 200 MHz, phase margin
-93.5, 92.7 and 94.7 degrees at typ, slow and fast.
+Follower loop, from a bench copy of its five transistors: DC loop gain 23.4, 24.1 and 22.3 dB,
+unity gain near 200 MHz, phase margin 93.5, 92.7 and 94.7 degrees at typ, slow and fast. The same
+loop in the cell itself, broken at XRBF (``signoff sim ... stability``), gives 93.1, 92.4 and 94.3
+degrees.
 
 Open items
 ----------
@@ -196,7 +198,7 @@ Hold leakage from short switches
 
 Follower gain of 7
     A 10 uA follower against the 160 kohm sum load compressed the vsum range by 12%. The follower
-    now runs at 40 uA with a wide pair (loop gain about 15, stab_ped).
+    now runs at 40 uA with a wide pair (loop gain about 15).
 
 Phase offset of −1.7 to −1.9 degrees at slow, 63 mV
     The sense slicer meets its full linear delay, 2.7 ns more than the overdriven drive slicer at

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - SENSE_N sits at VMID, so a triode-degenerated first stage sees the whole signal on one side (THD about 30%).
      - blocks agc_amplitude
      - rsil 2:1 attenuator, fixed rsil-degenerated first stage, then the V_CTRL stage.
-     - agc bench, amplitude_dev_pct and vga_thd_pct
+     - agc bench, amplitude_dev_pct and thd_pct; vga bench
    * - 4
      - VGA lag and comparator delay move the window about 4 degrees late, so each closing puts about 12 V across the switch.
      - degrades margin
@@ -46,22 +46,22 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With RSTN released before the half-bridge starts, or a long drive pause, V_OEA winds up to a rail and recovers in 215 to 415 us.
      - blocks function after a late drive
      - V_OEA clamped to the V_TH range; a self-timed hold after 2 us without drive edges.
-     - project rows for re-acquisition after a 200 us drive gap (not built yet, listed as pending)
+     - restart bench, project row restart_gap (200 us drive gap); the row with RSTN released 200 us ahead of the drive is not built yet and is listed as pending
    * - 8
      - Leaving test mode with TCLK stopped left FREEZE set; a synchronous reset left it unknown with TCLK never started.
      - blocks function after test
      - FREEZE and the V_TH mux select come straight from the TSTROBE pin in the analog; every flop of the controller has an asynchronous reset.
-     - logic bench cases with TCLK stopped; project row for a strobe released with TCLK stopped (listed as pending)
+     - logic bench cases with TCLK stopped; restart bench, project row restart_strobe (strobe released with TCLK stopped)
    * - 9
      - At the fast corner switch leakage into V_OEA (1 to 20 nA) moves the phase by up to 1.9 degrees and droops a held V_OEA.
      - can fail residual_phase at fast
      - Freeze by steering the OTA current, guarded switches, leakage at most 1 nA.
-     - residual_phase at fast; hold droop row (listed as pending)
+     - residual_phase at fast; the hold droop row is not built yet and is listed as pending
    * - 10
      - Mid-rail transmission gates barely conduct at slow, 1.08 V, 0 C, and comparator kickback disturbs V_TH.
      - degrades margin
      - Long-L switches in the DAC tree and mux; 2 pF of cmim on V_TH.
-     - function at xt = -267.8 at every corner; testmode duty figures
+     - function at xt = -267.8 at every corner; tdac bench settling at slow; testmode duty figures
    * - 11
      - A strobe lowered and raised while TCLK is stopped kept the controller in its done state, so TDONE showed the old TPHASE as valid; a strobe dropped during the wait shortened the next wait.
      - a bad element could pass
@@ -76,4 +76,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - No bench checked that TCODE sets the switch duty, so a swapped TCODE bit or a mux stuck on V_OEA would pass testmode_code.
      - wrong duties in production test
      - The testmode bench measures the PWM duty at codes 0, 1, 2, 4, 8, 16 and 31 against the duty of each ladder tap.
-     - testmode bench figure duty_err_pct
+     - testmode bench figure duty_err_lsb, project row testmode_duty

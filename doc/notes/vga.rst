@@ -5,24 +5,40 @@ Design
 ------
 
 The sense pins reach the input stage through rsil 2:1 attenuators whose bottoms
-go to VSS, so the input gates sit at VDD/4 and follow the supply. A capacitor
-across each top resistor gives the window lead. The input stage is a PMOS pair
-with separate 20 uA tails and a 6 kohm rsil link between its sources. It turns
-the pseudo-differential sense signal into a balanced one on d1n/d1p, which are
-loaded by 25 kohm to VSS and a 10 uA sink each (common mode near 0.25 V).
+go to VSS, so the input gates sit at VDD/4 and follow the supply. A 1.94 pF
+capacitor across each top resistor gives the window lead. The input stage is a
+PMOS pair (w=40u, wells on VDD) with separate 40 uA tails and a 4 kohm rsil
+link between its sources. It turns the pseudo-differential sense signal into a
+balanced one on d1n/d1p.
 
-Gain is set by an NMOS triode shunt (XMV) across d1n/d1p. Because the shunt sits
-at a low common mode, vctrl between 0.15 V and VDD-0.15 V covers the range at
-every corner. Raising vctrl turns the shunt on and lowers the gain. This is the
-same sense as the first cut, so the error amplifier keeps its sign.
+The first stage is loaded by a replica: two 5.5 kohm rsil resistors from d1n and
+d1p to a shared diode-connected NMOS (rx) that carries the 80 uA of the stage at
+the current density of the output pair. The d1 common mode is therefore the
+output pair's Vgs plus 0.22 V, and the output pair's sources sit near 0.22 V at
+every corner. The pair's tails are 5.5 kohm rsil resistors to VSS, so its
+current is the replica level over an equal resistor (40 uA per side) and tracks
+the first stage. A 1.6 kohm link degenerates the pair. At the output trough
+(vcm - A, 0.405 V at slow) the pair keeps about 0.18 V of Vds.
 
-The output stage is a PMOS pair on an 80 uA tail with 50 uA sinks and two
-30 kohm load resistors whose centre tap (ocm) senses the output common mode.
-The common-mode loop compares ocm with vcm in a degenerated NMOS pair, and the
-mirror output pcm drives two PMOS injection devices (about 10 uA each) into the
-outputs. The loop is compensated by a 0.94 pF Miller capacitor from pcm to ocm,
-with the centre-tap resistance as the nulling resistor. vcm only reaches a gate,
-so no DC current is drawn from the ladder tap.
+Gain is set by an NMOS triode shunt (XMV, w=8u) across d1n/d1p. Its gate (vg)
+comes from a PMOS follower (XQ1, well on its source) with a 40 kohm pull-up to
+VDD, so vg is vctrl plus about 0.35 V at the bottom of the range and reaches VDD
+when vctrl nears the top. A gate on vctrl itself cannot turn the shunt fully on
+at 1.08 V, because d1 sits near 0.6 V. Raising vctrl turns the shunt on and
+lowers the gain, which is the sense of the first pass, so the error amplifier
+keeps its sign. The follower draws at most about 20 uA, at the lowest vctrl.
+
+The output loads are a 20 uA PMOS mirror from pb and a 20 uA injection device
+from the common-mode loop on each side, with two 60 kohm load resistors whose
+centre tap (ocm) senses the output common mode. The loop compares ocm with vcm
+in a degenerated NMOS pair and drives the injection devices from pcm. It is
+compensated by a 0.94 pF Miller capacitor from pcm to ocm, with the tap
+resistance as the nulling resistor. vcm only reaches a gate, so no DC current
+is drawn from the ladder tap.
+
+Because the shunt changes the d1 impedance, the d1 lag still falls as the gain
+falls, by 0.7 to 0.9 ns over the sense range. Keep the d1 resistors and the
+capacitance on d1 small when you resize the stage.
 
 Ports
 -----
@@ -36,14 +52,14 @@ pb       input     PMOS reference, unit PMOS w=4u l=1u = 10 uA
 vcm      input     VDD/2 ladder tap, gate load only
 SENSE_P  input     sense sine through 200 ohm, about 15 uA DC into the cell
 SENSE_N  input     VMID through 200 ohm, loaded as SENSE_P
-vctrl    input     gain control, higher vctrl gives less gain
+vctrl    input     gain control, gate load only, higher vctrl gives less gain
 agc_p/n  output    balanced output around vcm, A = VDD/8 per side
 ======== ========= ===========================================================
 
-Benches
--------
+Testbenches
+-----------
 
-You run the open-loop bench with::
+You run the open-loop testbench with::
 
     signoff sim signoff/tonus_match.toml vga --corner typ_1p20V_27C
 
@@ -52,89 +68,118 @@ sense, then takes THD (agc_p alone, 2nd to 9th harmonic over two periods), the
 output common-mode error, the lag of the agc_p-agc_n zero crossings behind
 SENSE_P-vmid (negative is a lead) and the cell's own supply current. The outputs
 carry tm_pwm with V_TH at vcm + 0.5*A and 40 fF of wire each. A vctrl of -1
-means that A is not reached inside the range.
+means that A is not reached inside the range. A run takes about 2 minutes.
 
-You run the loop bench with::
+You run the loop testbench with::
 
     signoff sim signoff/tonus_match.toml stab_vga --corner typ_1p20V_27C
 
 It drives the vcm port through an AC source and takes T = H/(1-H) with
-H = ocm/vcm, which holds because vcm and ocm enter the same pair. A copy of the
-cell with a series source at the XC1 gate gave 28.1 degrees against 27.3 degrees
-from this method on an earlier compensation, and 36.2 against 36.7 dB of DC gain.
-The same deck then runs 1 mV of sense and prints the output common-mode ripple.
+H = ocm/vcm, which holds because vcm and ocm enter the same pair. On an earlier
+compensation, a copy of the cell with a series source at the XC1 gate gave 28.1
+degrees against 27.3 degrees from this method. The same deck then runs 1 mV of
+sense and prints the output common-mode ripple.
 
 Results
 -------
 
-Figures of the runs above at each corner (``--corner`` typ_1p20V_27C,
-slow_1p08V_0C and fast_1p32V_85C).
+Figures of the two commands above at each corner (``--corner``
+typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_85C), with the tm_bias that
+decouples IBIAS and pb.
 
 ======================== ======= ======= ======= ===============
 Figure                   typ     slow    fast    Target
 ======================== ======= ======= ======= ===============
-vctrl_63 (V)             0.358   0.490   none    inside range
-vctrl_200 (V)            0.534   0.570   0.402   inside range
-gain_range_db            31.3    31.1    31.1    26
-thd_pct                  10.2    14.6    13.8    1
-cm_err_mv                -3.7    -7.7    -1.4    near 0
-lag_63_ns                -1.0    -5.4    0.8     -2
-lag_200_ns               -6.4    -9.1    -1.1    -2
-idd_ua                   151     141     159     about 150
-phase_margin_deg         69.0    79.9    65.6    60
-cm_ripple_mv (1 mV in)   0.002   0.017   0.001   quiet
+vctrl_63 (V)             0.383   0.501   0.249   inside range
+vctrl_200 (V)            0.562   0.745   0.476   inside range
+gain_range_db            20.8    13.4    22.8    26
+thd_pct                  0.96    2.48    0.88    1
+thd_diff_pct             0.90    2.36    0.80
+thd_63_pct               0.68    1.01    0.64
+cm_err_mv                0.26    0.71    0.18    near 0
+lag_63_ns                -3.56   -5.57   -1.67   -3.8 at typ
+lag_200_ns               -4.31   -6.25   -2.55   -3.8 at typ
+lag_spread_ns            0.76    0.68    0.88    below 1
+idd_ua                   169     145     190     150 to 200
+phase_margin_deg         66.8    68.0    65.3    60
+fc_mhz                   3.91    3.42    4.17
+cm_ripple_mv (1 mV in)   0.006   0.018   0.004   quiet
 ======================== ======= ======= ======= ===============
 
-Met: the common-mode loop is quiet with margin at every corner, the gain range
-is over 26 dB, vctrl lies inside the range at typical and slow, and the current
-is near budget. Not met: THD, vctrl_63 at fast (A reaches 102 mV at the highest
-gain), and the lag, which moves with the gain setting.
+Met: THD at typical and fast, A reached inside the vctrl range at both sense
+levels at every corner, the lag spread, the common-mode loop and the current.
+Not met: THD at slow (2.48%) and the gain range (13.4 dB at slow against 31 dB
+in the first pass). The range margins are thin. At fast, 63 mV gives 184 mV at
+the lowest vctrl against 165 mV needed, and at slow 200 mV gives 131 mV at the
+highest vctrl against 135 mV needed (scratch run before the tm_bias change).
 
 Design failures
 ---------------
 
-Common-mode loop oscillation (first cut)
+Output stage headroom (first pass, THD 10.2, 14.6 and 13.8%)
+    The first pass drove a PMOS output pair from the first stage's 0.25 V
+    common mode. With its sources near 0.72 V at slow, the pair entered triode
+    at the output peak vcm + A = 0.675 V, and THD was 8% even at 63 mV. The
+    output pair is now NMOS, with its sources held near 0.22 V by the replica
+    load, so the trough keeps about 0.18 V of Vds.
+
+Shunt in weak inversion
+    With d1 near 0.57 V and its gate on vctrl, the shunt reached only 0.36 V
+    of Vgs at slow. In weak inversion its current goes as sinh of the d1
+    swing and moves with the d1 common mode, which gave 9% at slow. The
+    follower now lifts the gate to VDD. Slow is still limited by this: d1 moves
+    by an estimated 1 mV in common mode at the signal frequency, because the
+    first-stage tails see the source swing of the pseudo-differential drive,
+    and the shunt turns it into second harmonic (3% at d1 on a scratch run
+    with the earlier tm_bias). A lower d1 level or stiffer
+    first-stage tails are the next steps.
+
+Input pair wells on the sources
+    Tying the pair wells to the sources lowered the sources by 50 mV but raised
+    the second harmonic of a 100 mV input from 0.10 to 0.35% in a DC sweep
+    with ideal tails. The wells stay on VDD.
+
+First-stage pair out of Vsd
+    A wide pair with its wells on the sources put the sources within 0.2 V of
+    a 0.57 V d1 level, and the second harmonic rose to 6% at 100 mV. The d1
+    level and the pair sizes above leave about 0.3 V.
+
+Replica current from a difference of mirrors
+    A 10 uA nb sink beside each 20 uA pb tail left 10 uA in the replica, but
+    the two mirrors differ by about 9% at slow, so the replica level fell 18%.
+    The replica now carries the whole tail current.
+
+Not enough gain from the output pair
+    The NMOS pair at l=1u has an intrinsic gain near 27 (gds 24 uS at 40 uA),
+    so with 30 kohm loads the stage gave 7 and the top gain missed at fast. An
+    L of 2 um only cut gds by a third. The loads are now 60 kohm and the
+    first-stage current was doubled, which also shortened the d1 time constant.
+
+Current-sink tails on the output pair
+    With nb sinks as output-pair tails, agc_p gave 1.93% at typical with the
+    comparators attached, against 1.25% with resistor tails (both with the
+    earlier tm_bias). The comparators kick 15 to 20 mV onto agc_p at each V_TH
+    crossing, and without them agc_p gave 0.72%. The resistor tails and the
+    IBIAS and pb decoupling since added to tm_bias bring it below 1% at
+    typical.
+
+Common-mode loop oscillation (first pass)
     The loop had two high-impedance nodes, csk and the outputs, and its
     compensation capacitor went from csk to VSS, so it held two integrators.
-    The CMFB now drives PMOS injection devices from pcm, whose level leaves the
-    pair in saturation, and the capacitor goes from pcm to the centre tap as a
-    Miller capacitor. With 0.49 pF and a 10 kohm degenerated pair the margin was
-    28 degrees at 12 MHz. Halving the pair current, 20 kohm degeneration and
-    0.94 pF gave 69 degrees at 3.1 MHz.
+    The CMFB drives PMOS injection devices from pcm, and the capacitor goes
+    from pcm to the centre tap as a Miller capacitor.
 
-Loop railed by the injection device
-    A w=2u l=4u diode needed 0.81 V of Vsg at 5 uA, so the injection devices ran
-    out of range and the output common mode sat 14 mV low. The diode and the
-    injection devices are now w/l near 1 and 2.
+Sink current off by the L of the mirror (first pass)
+    Output sinks at l=2u against the l=1u nb reference carried the wrong current.
+    Keep the reference L on every mirror from nb or pb.
 
-Sink current off by the L of the mirror
-    Output sinks at l=2u against the l=1u nb reference carried the wrong current
-    and pushed the outputs to 1.0 V and then 0.52 V. Keep the reference L on
-    every mirror from nb or pb.
-
-Lag from rsil capacitance
-    The first resistor-loaded version lagged 12 ns. The kit's rsil carries about
-    7 aF per ohm at w=0.5u to its body, so a 60 kohm sense resistor alone added
-    about 400 fF. The load and sense resistors were cut and merged into the
-    centre-tapped output load. About 10 ns of lag is left, and the attenuator
-    capacitors (1.63 pF) cancel it at typical for the 63 mV input.
-
-Lag moves with the gain (open)
-    The shunt changes the impedance of d1n/d1p, so that node's lag falls from
-    about 5 ns to 2 ns as the shunt turns on. The spread between 63 and 200 mV
-    is 5.4 ns at typical, above the whole 2.2 ns window budget. A variable
-    element that does not set a node impedance (source degeneration) avoids it,
-    but triode degeneration carries the whole stage input (about 230 mV at
-    200 mV of sense) and is then far from linear.
-
-Output stage headroom (open)
-    THD is third harmonic from XM2P/XM2N entering triode at the output peak.
-    Between VDD and vcm + A only 3*VDD/8 is left (0.405 V at slow) for the tail
-    and the pair, which need 0.23 V and 0.20 V at their present sizes. A
-    low-Vov bias for the tail or a stage with one device between the rail and
-    the output is needed.
+Lag from rsil capacitance (first pass)
+    The kit's rsil carries about 7 aF per ohm at w=0.5u to its body, so a 60
+    kohm resistor adds about 400 fF. The d1 resistors are kept at 5.5 kohm for
+    this reason. The 60 kohm output loads give about 10 ns of fixed lag, which
+    the attenuator capacitors cancel.
 
 ngspice vectors lost between runs
     A vector first made with let after a tran lives in that run's plot and
-    disappears at the next tran. The vga bench declares every scalar before its
-    first run.
+    disappears at the next tran. The vga testbench declares every scalar before
+    its first run.

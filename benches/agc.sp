@@ -1,5 +1,5 @@
 * tonus-match AGC amplitude over the sense range
-.param tseg0=12u tseg=6.4u
+.param tseg0=30u tseg=10u
 .param t1={tseg0} t2={tseg0+tseg} t3={tseg0+2*tseg} t4={tseg0+3*tseg} t5={tseg0+4*tseg}
 .csparam t1={t1}
 .csparam t2={t2}

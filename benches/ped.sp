@@ -6,6 +6,9 @@
 * supply, bias and bench references
 VDD vdd 0 {vdd}
 IB vdd ibias 10u
+* The bench source carries its pin capacitance. Without it one mismatch sample at 200 mV stopped
+* on a time step too small at ibias.
+CIB ibias 0 0.5p
 X1 vdd 0 ibias pb vcm vrefa vhi t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
 + t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 tm_bias
 VMIDS vmid_s 0 {vdd/2}

@@ -1,10 +1,92 @@
 # tonus-match
 
-tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps one element of a HIFU transmit array tuned at 1.25 MHz. It senses the phase between the half-bridge drive and the tank voltage V_CFix, and sets the conduction window of a synchronous switched capacitor until V_CFix lags the drive by 90 degrees. An AGC holds the sensed sine at VDD/8, so the window threshold maps linearly onto the tuning capacitance.
+tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps one element of a HIFU transmit array tuned at 1.25 MHz. A half-bridge drives the transducer through a series inductor, with C_Fix and a synchronously switched capacitor C_S across it. The IP compares the phase of the tank voltage V_CFix with the drive and moves the conduction window of the AC switch until V_CFix lags the drive by exactly 90 degrees. An AGC holds the sensed sine at A = VDD/8, so the window threshold V_TH maps almost linearly onto the capacitance that the tank sees. A digital test mode freezes the loop, sets the switch duty from a 5-bit code and reads the phase back as an 8-bit code.
 
-## Set-up
+## Block diagram
+
+```
+ SENSE_P/N ──┬──► sense slicer ──┐
+             │                   XOR ──► 2-pole prefilter ──┬──► gm-C integrator ──► V_OEA (clamped) ──┐
+ DRIVE_P/N ──┼──► drive slicer ──┘                          └──► proportional path ───────────── sum ◄─┘
+             │                                                                                  │ vsum
+             │                                                     5-bit test DAC ──► mux ◄─────┘
+             │                                                                         │ V_TH
+             └──► attenuator ──► fixed stage ──► variable stage ──► agc_p, agc_n ──► comparators ──► NOR ──► PWM
+                                                      ▲                  │
+                                                      └── SC error amp ◄─┴── peak detector (phases from the sense slicer)
+ IBIAS ──► bias mirrors and VDD ladder (vcm, vrefa, V_OEA range, DAC taps)
+ TCLK, RSTN, TSTROBE, TCODE[4:0] ──► test controller (rtl/tm_testctl.sv) ──► TPHASE[7:0], TDONE
+```
+
+| Cell | Contents |
+|---|---|
+| tm_bias | IBIAS mirrors, rsil ladder from VDD to VSS with vcm, vrefa = vcm + VDD/8, the V_OEA range top and 32 DAC taps |
+| tm_vga | rsil attenuator, fixed degenerated stage, triode-degenerated variable stage, common-mode loop, lead against the window delay |
+| tm_peak | two-phase write and reset peak detector with a replica on vrefa |
+| tm_erramp | two-stage Miller op amp as a switched-capacitor integrator |
+| tm_ped | two matched slicers, XOR, prefilter, gm-C integrator with proportional path, V_OEA clamps, drive-activity hold, freeze |
+| tm_pwm | two two-stage comparators, window NOR, output driver, 2 pF on V_TH |
+| tm_tdac | 32:1 tree of long-L transmission gates and the V_TH mux |
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IBIAS | input | 10 uA bias current into a diode-connected NMOS |
+| SENSE_P, SENSE_N | input | divided V_CFix, 63 to 200 mV peak, SENSE_N at the bench mid-rail |
+| DRIVE_P, DRIVE_N | input | divided half-bridge, ±227 mV square |
+| PWM | output | AC switch command, 2 pF load |
+| RSTN | input | asynchronous reset, presets V_OEA to mid-range |
+| TCLK | input | 40.96 MHz test clock, may be stopped in normal operation |
+| TSTROBE | input | test strobe, active high |
+| TCODE[4:0] | input | switch duty code in test mode |
+| TPHASE[7:0] | output | phase code, 180/256 degree a step |
+| TDONE | output | TPHASE valid |
+| XORQ, DRVQ | output | detector and drive-slicer copies for the test controller |
+
+## Results
+
+The figures below are from the schematic (transistor-level cells with estimated wire loads, no
+extracted layout). Each names the command that made it, run on the committed cells.
+
+| Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
+|---|---|---|---|---|---|
+| function_typ: loop locks and holds every C_Error step | 1 | 1 | | | `signoff sim ... loop --corner CORNER` |
+| function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 | 1, 1 | 1, 1 | same |
+| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.02 | 1.09 | 1.31 | same |
+| residual_phase_stretch | ≤ 1 degree (stretch) | 1.02 | 1.09 | 1.31 | same |
+| settling to 3 degrees after a C_Error step | ≤ 25 us | 0 | 0 | 0 | same |
+| power | ≤ 1.6 mW | 0.616 | 0.488 | 0.744 | same |
+| agc_amplitude, 63 to 200 mV | ±5% | −3.0 to +0.9 | −15.4 to −2.2 | −4.2 to −0.4 | `signoff sim ... agc --corner CORNER` |
+| ped_offset, mean ± 3σ of 30 samples | ±2 degrees | | −1.03 to −0.17 (63 mV), −0.51 to +0.37 (200 mV) | | `signoff sim ... ped --corner slow_1p08V_0C` |
+| stability, least phase margin | ≥ 45 degrees | 66.8 | 68.0 | 65.3 | `signoff sim ... stability --corner CORNER` |
+| testmode_code, 100 degree lag | ±1 degree | not measured | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
+| testmode_duty (project row), threshold from the duty | ±0.5 step | not measured | | | same |
+| restart_strobe (project row) | ≤ 25 us | 5.5 (default tolerance with trap) | | | `ngspice` on the restart deck of `signoff sim ... restart`, with the tolerance changed |
+| restart_gap (project row) | ≤ 25 us | 34.4 (default tolerance with trap) | | | same |
+
+The loop locks from power-up in 25 us at typical (xt = −308.2 ohm) and 33 us at slow. One loop run
+costs 26 to 30 CPU minutes, against a budget of 15 (doc/runtime.rst). The testmode bench (84 us with TCLK
+running and the controller in d_cosim) did not finish within 50 minutes at typical, so its two
+rows have no figure yet. The restart figures come from a run at ngspice's default tolerance with
+trap, which doc/runtime.rst shows to differ from reltol=1e-4 by up to 0.45 degree, so they are a
+preview. The rows not listed here (the model, its agreement with the transistors, the logic flow)
+are not built yet and stand in signoff/pending.
+
+## Use
 
     make typ      # the whole loop on transistors at 1.2 V, 27 C
     make test     # the measurement tests, then signoff run, then the open list
 
-The project needs `signoff`, its sign-off command, with ngspice, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Everything not yet met is listed in signoff/pending, which CI prints.
+`make corners` runs the loop at the three corners and both ends of the reactance spread, `make mc VDD=1.08` the detector's mismatch samples, and `make testmode`, `make agc`, `make ped`, `make stability` and `make restart` one bench each at the typical corner.
+
+The project is judged by `signoff`, its sign-off command, with ngspice, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/tonus_match.toml` runs every bench at its corners and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. Everything not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
+
+CI (`.ci/run`) installs what it uses, then runs `make test`.
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them
+- doc/notes/: design notes of each block, with the design failures met and their fixes
+- doc/runtime.rst: the CPU time of the loop bench at each corner

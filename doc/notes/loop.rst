@@ -36,41 +36,8 @@ typical corner for 345 us. TSTROBE is high from 60 to 80 us with TCODE at 0 and 
 the half-bridge stops from 110.6 to 310.6 us. The loop must be back within 3 degrees 25 us after
 the strobe falls and after the drive resumes.
 
-A run of this deck at ngspice's default tolerance with trap (``signoff sim ... restart`` with the
-tolerance changed in its run deck, 13 CPU minutes) gave 0.17 degree before the strobe, a settling
-time of 5.5 us after the strobe and 34.4 us after the drive gap. After the gap the error still
-reached 3.02 degrees in the last 5 us of the record, so the loop was not back within 3 degrees in
-25 us. During the 200 us without sense the AGC runs its gain to the top, so the first periods
-after the drive resumes reach the comparators with too much amplitude and a wrong window. That
-cause is not confirmed by a separate run yet.
-
-The error never leaves the 3 degree band after a C_Error step at the nominal reactance, so the
-settling time reads 0. The residual error of about 1 degree is mostly systematic: the detector's
-slicer delay mismatch at 200 mV (0.5 to 0.7 ns, about 0.3 degree) and the window lag.
-
-Design failures
----------------
-
-CPU time not reported
-   The bench called ``rusage cputime``, which prints nothing in this ngspice, so the measurement
-   stopped on a missing CPU time. The bench now calls ``rusage time`` and the measurement reads
-   the total analysis time.
-
-AGC outputs disturbed at every drive edge
-   agc_p, agc_n and vctrl dipped by about 15 mV at each drive slicer edge and then overshot by
-   7 mV, and the peak detector could catch the overshoot. The edges reached the shared mirror gates
-   through Cgd. IBIAS and pb now carry 2 pF each in tm_bias, which also lowered the VGA's THD on
-   its own bench from 1.25% to 0.96% at typical.
-
-Time step too small in one ped sample
-   Mismatch sample 11 of the ped bench at 200 mV and slow stopped at 10 us on a time step too
-   small at ibias, an ideal current source into the decoupled diode. The bench source now carries
-   0.5 pF of pin capacitance, and the sample gives 0.12 degree.
-
-AGC too slow on the agc bench
-   After the second VGA repair the agc bench printed -28% at 200 mV with 7% of drift between its
-   last periods, because the AGC had not left its power-up state in the 12 us of the first step.
-   A faster integrator (C_i of 0.33 pF) was tried and gave 25% too much amplitude at 84 and 112 mV
-   with the output common mode 20 mV off, which was not analysed further. C_i stays at 0.5 pF, and
-   the bench gives the loop 30 us from power-up and 10 us for each later sense step. The
-   amplitude then lies within -3.0 to +0.9% at typical.
+``signoff sim signoff/tonus_match.toml restart --corner typ_1p20V_27C`` at reltol=1e-4 and gear
+gives 0.03 degree before the strobe, and settling times of 5.4 us after the strobe and 14.9 us
+after the drive gap, in 36 CPU minutes. A run of the same deck at ngspice's default tolerance with
+trap gave 5.5 and 34.4 us, so the restart figures depend on the tolerance much more than the loop
+bench's phase error does.

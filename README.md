@@ -63,15 +63,13 @@ extracted layout). Each names the command that made it, run on the committed cel
 | stability, least phase margin | ≥ 45 degrees | 66.8 | 68.0 | 65.3 | `signoff sim ... stability --corner CORNER` |
 | testmode_code, 100 degree lag | ±1 degree | not measured | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
 | testmode_duty (project row), threshold from the duty | ±0.5 step | not measured | | | same |
-| restart_strobe (project row) | ≤ 25 us | 5.5 (default tolerance with trap) | | | `ngspice` on the restart deck of `signoff sim ... restart`, with the tolerance changed |
-| restart_gap (project row) | ≤ 25 us | 34.4 (default tolerance with trap) | | | same |
+| restart_strobe (project row) | ≤ 25 us | 5.4 | | | `signoff sim ... restart --corner typ_1p20V_27C` |
+| restart_gap (project row) | ≤ 25 us | 14.9 | | | same |
 
 The loop locks from power-up in 25 us at typical (xt = −308.2 ohm) and 33 us at slow. One loop run
 costs 26 to 30 CPU minutes, against a budget of 15 (doc/runtime.rst). The testmode bench (84 us with TCLK
 running and the controller in d_cosim) did not finish within 50 minutes at typical, so its two
-rows have no figure yet. The restart figures come from a run at ngspice's default tolerance with
-trap, which doc/runtime.rst shows to differ from reltol=1e-4 by up to 0.45 degree, so they are a
-preview. The rows not listed here (the model, its agreement with the transistors, the logic flow)
+rows have no figure yet. The rows not listed here (the model, its agreement with the transistors, the logic flow)
 are not built yet and stand in signoff/pending.
 
 ## Use

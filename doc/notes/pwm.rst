@@ -36,8 +36,8 @@ Window later than the 2 ns budget
    first stage must slew its mirror node about 0.4 V from the rail before the
    second stage turns. Doubling both stage currents (80 uA more) moved the
    window centre only from 3.8 to 3.4 ns at typical, so it was not kept. The
-   fixed part of the lag is left to the lead in tm_vga, which is sized to the
-   lag of tm_vga and tm_pwm together. The 2 ns budget of tm_pwm alone is
+   fixed part of the lag is left to the phase-advance capacitors in tm_vga,
+   which are sized to the lag of tm_vga and tm_pwm together. The 2 ns budget of tm_pwm alone is
    missed, by 1.8 ns at typical and 2.9 ns at slow.
 
 DAC settling measured on the wrong edge

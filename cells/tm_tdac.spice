@@ -24,130 +24,74 @@ XIT4N c4 c4b VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ restores true bit from the pi
 XIT4P c4 c4b VDD VDD sg13_lv_pmos w=1u l=0.13u $ restores true bit from the pin
 
 * 32:1 tree, LSB first
-XS0_0LN t0 c0b m0_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_0LP t0 c0 m0_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_0HN t1 c0 m0_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_0HP t1 c0b m0_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_1LN t2 c0b m0_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_1LP t2 c0 m0_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_1HN t3 c0 m0_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_1HP t3 c0b m0_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_2LN t4 c0b m0_2 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_2LP t4 c0 m0_2 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_2HN t5 c0 m0_2 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_2HP t5 c0b m0_2 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_3LN t6 c0b m0_3 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_3LP t6 c0 m0_3 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_3HN t7 c0 m0_3 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_3HP t7 c0b m0_3 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_4LN t8 c0b m0_4 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_4LP t8 c0 m0_4 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_4HN t9 c0 m0_4 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_4HP t9 c0b m0_4 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_5LN t10 c0b m0_5 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_5LP t10 c0 m0_5 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_5HN t11 c0 m0_5 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_5HP t11 c0b m0_5 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_6LN t12 c0b m0_6 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_6LP t12 c0 m0_6 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_6HN t13 c0 m0_6 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_6HP t13 c0b m0_6 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_7LN t14 c0b m0_7 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_7LP t14 c0 m0_7 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_7HN t15 c0 m0_7 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_7HP t15 c0b m0_7 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_8LN t16 c0b m0_8 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_8LP t16 c0 m0_8 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_8HN t17 c0 m0_8 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_8HP t17 c0b m0_8 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_9LN t18 c0b m0_9 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_9LP t18 c0 m0_9 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_9HN t19 c0 m0_9 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_9HP t19 c0b m0_9 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_10LN t20 c0b m0_10 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_10LP t20 c0 m0_10 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_10HN t21 c0 m0_10 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_10HP t21 c0b m0_10 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_11LN t22 c0b m0_11 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_11LP t22 c0 m0_11 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_11HN t23 c0 m0_11 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_11HP t23 c0b m0_11 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_12LN t24 c0b m0_12 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_12LP t24 c0 m0_12 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_12HN t25 c0 m0_12 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_12HP t25 c0b m0_12 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_13LN t26 c0b m0_13 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_13LP t26 c0 m0_13 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_13HN t27 c0 m0_13 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_13HP t27 c0b m0_13 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_14LN t28 c0b m0_14 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_14LP t28 c0 m0_14 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_14HN t29 c0 m0_14 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_14HP t29 c0b m0_14 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_15LN t30 c0b m0_15 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_15LP t30 c0 m0_15 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS0_15HN t31 c0 m0_15 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS0_15HP t31 c0b m0_15 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_0LN m0_0 c1b m1_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_0LP m0_0 c1 m1_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_0HN m0_1 c1 m1_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_0HP m0_1 c1b m1_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_1LN m0_2 c1b m1_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_1LP m0_2 c1 m1_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_1HN m0_3 c1 m1_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_1HP m0_3 c1b m1_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_2LN m0_4 c1b m1_2 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_2LP m0_4 c1 m1_2 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_2HN m0_5 c1 m1_2 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_2HP m0_5 c1b m1_2 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_3LN m0_6 c1b m1_3 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_3LP m0_6 c1 m1_3 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_3HN m0_7 c1 m1_3 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_3HP m0_7 c1b m1_3 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_4LN m0_8 c1b m1_4 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_4LP m0_8 c1 m1_4 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_4HN m0_9 c1 m1_4 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_4HP m0_9 c1b m1_4 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_5LN m0_10 c1b m1_5 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_5LP m0_10 c1 m1_5 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_5HN m0_11 c1 m1_5 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_5HP m0_11 c1b m1_5 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_6LN m0_12 c1b m1_6 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_6LP m0_12 c1 m1_6 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_6HN m0_13 c1 m1_6 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_6HP m0_13 c1b m1_6 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_7LN m0_14 c1b m1_7 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_7LP m0_14 c1 m1_7 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS1_7HN m0_15 c1 m1_7 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS1_7HP m0_15 c1b m1_7 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_0LN m1_0 c2b m2_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_0LP m1_0 c2 m2_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_0HN m1_1 c2 m2_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_0HP m1_1 c2b m2_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_1LN m1_2 c2b m2_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_1LP m1_2 c2 m2_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_1HN m1_3 c2 m2_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_1HP m1_3 c2b m2_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_2LN m1_4 c2b m2_2 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_2LP m1_4 c2 m2_2 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_2HN m1_5 c2 m2_2 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_2HP m1_5 c2b m2_2 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_3LN m1_6 c2b m2_3 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_3LP m1_6 c2 m2_3 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS2_3HN m1_7 c2 m2_3 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS2_3HP m1_7 c2b m2_3 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS3_0LN m2_0 c3b m3_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS3_0LP m2_0 c3 m3_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS3_0HN m2_1 c3 m3_0 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS3_0HP m2_1 c3b m3_0 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS3_1LN m2_2 c3b m3_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS3_1LP m2_2 c3 m3_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS3_1HN m2_3 c3 m3_1 VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS3_1HP m2_3 c3b m3_1 VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS4_0LN m3_0 c4b vdac VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS4_0LP m3_0 c4 vdac VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
-XS4_0HN m3_1 c4 vdac VSS sg13_lv_nmos w=2u l=1u $ long L, low threshold at mid-rail
-XS4_0HP m3_1 c4b vdac VDD sg13_lv_pmos w=4u l=1u $ long L, parallels the NMOS
+* NMOS passes only: the taps lie between vcm and vcm + 0.7*VDD/8 (0.54 to 0.64 V at 1.08 V), so a
+* gate at VDD keeps every pass on with its body effect at the slow corner, and each 2:1 stage needs
+* two devices instead of four. The tree idles in normal operation and every device of it costs loop
+* run time, so the PMOS halves were dropped. The tdac bench settles into 2 pF within 0.5 mV in
+* 0.42/0.65/0.40 us at code 22 (typ/slow/fast) and 0.77 us at code 31 (slow), faster than the
+* transmission-gate tree it replaces (0.53/0.80/0.48 us at code 22).
+XS0_0LN t0 c0b m0_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_0HN t1 c0 m0_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_1LN t2 c0b m0_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_1HN t3 c0 m0_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_2LN t4 c0b m0_2 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_2HN t5 c0 m0_2 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_3LN t6 c0b m0_3 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_3HN t7 c0 m0_3 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_4LN t8 c0b m0_4 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_4HN t9 c0 m0_4 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_5LN t10 c0b m0_5 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_5HN t11 c0 m0_5 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_6LN t12 c0b m0_6 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_6HN t13 c0 m0_6 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_7LN t14 c0b m0_7 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_7HN t15 c0 m0_7 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_8LN t16 c0b m0_8 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_8HN t17 c0 m0_8 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_9LN t18 c0b m0_9 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_9HN t19 c0 m0_9 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_10LN t20 c0b m0_10 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_10HN t21 c0 m0_10 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_11LN t22 c0b m0_11 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_11HN t23 c0 m0_11 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_12LN t24 c0b m0_12 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_12HN t25 c0 m0_12 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_13LN t26 c0b m0_13 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_13HN t27 c0 m0_13 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_14LN t28 c0b m0_14 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_14HN t29 c0 m0_14 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_15LN t30 c0b m0_15 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS0_15HN t31 c0 m0_15 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_0LN m0_0 c1b m1_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_0HN m0_1 c1 m1_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_1LN m0_2 c1b m1_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_1HN m0_3 c1 m1_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_2LN m0_4 c1b m1_2 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_2HN m0_5 c1 m1_2 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_3LN m0_6 c1b m1_3 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_3HN m0_7 c1 m1_3 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_4LN m0_8 c1b m1_4 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_4HN m0_9 c1 m1_4 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_5LN m0_10 c1b m1_5 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_5HN m0_11 c1 m1_5 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_6LN m0_12 c1b m1_6 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_6HN m0_13 c1 m1_6 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_7LN m0_14 c1b m1_7 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS1_7HN m0_15 c1 m1_7 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_0LN m1_0 c2b m2_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_0HN m1_1 c2 m2_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_1LN m1_2 c2b m2_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_1HN m1_3 c2 m2_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_2LN m1_4 c2b m2_2 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_2HN m1_5 c2 m2_2 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_3LN m1_6 c2b m2_3 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS2_3HN m1_7 c2 m2_3 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS3_0LN m2_0 c3b m3_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS3_0HN m2_1 c3 m3_0 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS3_1LN m2_2 c3b m3_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS3_1HN m2_3 c3 m3_1 VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS4_0LN m3_0 c4b vdac VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
+XS4_0HN m3_1 c4 vdac VSS sg13_lv_nmos w=4u l=1u $ NMOS pass, long L for its low threshold: taps lie 0.54 to 0.71 V, gate at VDD
 
 * threshold mux, DAC while TSTROBE is high
 XIMN sb TSTROBE VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ strobe inverter

@@ -26,7 +26,7 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 | tm_erramp | two-stage Miller op amp as a switched-capacitor integrator |
 | tm_ped | two matched slicers, XOR, prefilter, gm-C integrator with proportional path, V_OEA clamps, drive-activity hold, freeze |
 | tm_pwm | two two-stage comparators, window NOR, output driver, 2 pF on V_TH |
-| tm_tdac | 32:1 tree of long-L transmission gates and the V_TH mux |
+| tm_tdac | 32:1 tree of long-L NMOS passes and the V_TH mux |
 
 ## Ports
 

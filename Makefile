@@ -6,7 +6,7 @@ SAMPLES ?= 30
 TYP := typ_1p20V_27C
 CORNERS := typ_1p20V_27C slow_1p08V_0C fast_1p32V_85C
 
-.PHONY: typ corners mc testmode logic agc ped stability restart pwm tdac vga peak erramp ped_block pytest test signoff pending clean
+.PHONY: typ corners mc testmode logic agc ped stability restart pwm tdac vga vga_cm peak erramp ped_block pytest test signoff pending clean
 
 typ:
 	$(SIM) loop --corner $(TYP)
@@ -34,7 +34,7 @@ testmode:
 logic:
 	$(SIM) logic --corner $(TYP)
 
-agc ped stability restart pwm tdac vga peak erramp ped_block:
+agc ped stability restart pwm tdac vga vga_cm peak erramp ped_block:
 	$(SIM) $@ --corner $(TYP)
 
 pytest:

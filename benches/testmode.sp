@@ -38,10 +38,14 @@ RC2 tcode2_s tcode2 1k
 RC3 tcode3_s tcode3 1k
 RC4 tcode4_s tcode4 1k
 
-* test clock, 40.96 MHz with 2 ns edges
-VCLK tclk_s 0 pulse(0 {vdd} 0 2n 2n 10.207n 24.4140625n)
-RCLK tclk_s tclk 50
-CCLK tclk 0 0.5p
+* test clock, 40.96 MHz, made on the digital side
+* TCLK reaches only the controller, so it is a digital source. As an analog pulse its four
+* corners a period were breakpoints that cut the time step 164 times a microsecond: the first 12 us
+* of this deck took 566 CPU seconds with it and 372 with the digital source, the machine loaded alike.
+VOSC osc_ctl 0 0
+AOSC osc_ctl d_tclk tclkosc
+.model tclkosc d_osc(cntl_array=[-1 1] freq_array=[40.96e6 40.96e6] duty_cycle=0.5
++ init_phase=0 rise_delay=100p fall_delay=100p)
 
 * IP
 X1 vdd 0 ibias sense_p sense_n drive_p drive_n pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4
@@ -51,7 +55,7 @@ CDQ drvq 0 20f
 CPWM pwm 0 2p
 
 * controller in Icarus
-ATOBIT [tclk rstn tstrobe xorq drvq] [d_tclk d_rstn d_tstrobe d_xorq d_drvq] tobit
+ATOBIT [rstn tstrobe xorq drvq] [d_rstn d_tstrobe d_xorq d_drvq] tobit
 .model tobit adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 ACTL [d_tclk d_rstn d_tstrobe d_xorq d_drvq]
 + [d_tphase7 d_tphase6 d_tphase5 d_tphase4 d_tphase3 d_tphase2 d_tphase1 d_tphase0 d_tdone] testctl

@@ -70,20 +70,22 @@ SENSE_P-vmid (negative is a lead) and the cell's own supply current. The outputs
 carry tm_pwm with V_TH at vcm + 0.5*A and 40 fF of wire each. A vctrl of -1
 means that A is not reached inside the range. A run takes about 2 minutes.
 
-You run the loop testbench with::
+The common-mode loop gain is taken by the stability bench (``signoff sim
+signoff/tonus_match.toml stability --corner CORNER``, loop vga_cm). It drives the
+vcm port through an AC source and takes T = H/(1-H) with H = ocm/vcm, which holds
+because vcm and ocm enter the same pair. On an earlier compensation, a copy of the
+cell with a series source at the XC1 gate gave 28.1 degrees against 27.3 degrees
+from this method. The quiet common mode is checked with::
 
-    signoff sim signoff/tonus_match.toml stab_vga --corner typ_1p20V_27C
+    signoff sim signoff/tonus_match.toml vga_cm --corner typ_1p20V_27C
 
-It drives the vcm port through an AC source and takes T = H/(1-H) with
-H = ocm/vcm, which holds because vcm and ocm enter the same pair. On an earlier
-compensation, a copy of the cell with a series source at the XC1 gate gave 28.1
-degrees against 27.3 degrees from this method. The same deck then runs 1 mV of
-sense and prints the output common-mode ripple.
+which runs 1 mV of sense at the highest gain into tm_pwm and prints the output
+common-mode ripple.
 
 Results
 -------
 
-Figures of the two commands above at each corner (``--corner``
+Figures of the vga, stability and vga_cm runs at each corner (``--corner``
 typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_85C), with the tm_bias that
 decouples IBIAS and pb.
 
@@ -103,7 +105,7 @@ lag_spread_ns            0.76    0.68    0.88    below 1
 idd_ua                   169     145     190     150 to 200
 phase_margin_deg         66.8    68.0    65.3    60
 fc_mhz                   3.91    3.42    4.17
-cm_ripple_mv (1 mV in)   0.006   0.018   0.004   quiet
+cm_ripple_mv (1 mV in)   0.006   0.018   0.0035  quiet
 ======================== ======= ======= ======= ===============
 
 Met: THD at typical and fast, A reached inside the vctrl range at both sense

@@ -1,4 +1,5 @@
-* tm_vga common-mode loop stability bench
+* tm_vga output common mode at the highest gain with 1 mV of sense
+* The common-mode loop gain itself is taken in benches/stability.sp.
 .param vdd=1.2
 .param fsig=1.25meg
 
@@ -19,10 +20,7 @@ RSN vmid sense_n 200
 VCTL vc_s 0 0.15
 RCTL vc_s vctrl 10k
 
-* The reference enters the loop at the same pair as the sensed common mode, so the loop gain
-* is T = H/(1 - H) with H = ocm/vcm. The pair draws no current, so the ladder tap is undisturbed.
-VINJ vcm_v vcm dc 0 ac 1
-X2 vdd 0 ibias pb vcm_v sense_p sense_n vctrl agc_p agc_n tm_vga
+X2 vdd 0 ibias pb vcm sense_p sense_n vctrl agc_p agc_n tm_vga
 
 * comparators and wire as in the top
 VTH vth_s 0 {vdd/2 + 0.5*vdd/8}
@@ -35,19 +33,6 @@ XWN agc_n 0 cparasitic c=40f
 .csparam fsig={fsig}
 
 .control
-* compute the common-mode loop gain
-ac dec 40 10k 2g
-let h = v(x2.ocm)/v(vcm_v)
-let tl = h/(1 - h)
-let tmag = mag(tl)
-let tph = 180/pi*cph(tl)
-meas ac dc_gain_db find vdb(tl) at=10k
-meas ac fc_hz when tmag=1 fall=1
-meas ac phc find tph at=$&fc_hz
-let phase_margin_deg = 180 + phc
-let fc_mhz = fc_hz/1e6
-print dc_gain_db fc_mhz phase_margin_deg
-
 * check that the output common mode stays quiet with 1 mV at the input, two periods from 2 us
 save v(agc_p) v(agc_n)
 tran 0.5n 3.6u 0 0.5n

@@ -6,6 +6,9 @@
 
 .include cells/tonus_match.spice
 
+* KLU as in the loop bench. ngspice sets trtol to 1 itself when XSPICE devices are present.
+.option klu
+
 * supply and bench references
 VDD vdd 0 pwl(0 0 1u {vdd})
 VMIDS vmid_s 0 pwl(0 0 1u {vdd/2})
@@ -41,7 +44,7 @@ RC4 tcode4_s tcode4 1k
 * test clock, 40.96 MHz, made on the digital side
 * TCLK reaches only the controller, so it is a digital source. As an analog pulse its four
 * corners a period were breakpoints that cut the time step 164 times a microsecond: the first 12 us
-* of this deck took 566 CPU seconds with it and 372 with the digital source, the machine loaded alike.
+* of this deck took 196,080 Newton iterations with it and 101,296 with the digital source.
 VOSC osc_ctl 0 0
 AOSC osc_ctl d_tclk tclkosc
 .model tclkosc d_osc(cntl_array=[-1 1] freq_array=[40.96e6 40.96e6] duty_cycle=0.5
@@ -54,46 +57,26 @@ CXQ xorq 0 20f
 CDQ drvq 0 20f
 CPWM pwm 0 2p
 
-* controller in Icarus
+* controller in Icarus, wrapped by benches/testmode_ctl.sv, which records TPHASE and TDONE
+* when TDONE rises. With the controller's outputs taken into ngspice (as analog nodes through
+* dac_bridges or as digital nodes), ngspice backed up its time step when they switched at TDONE,
+* and the Icarus shim logged 'time reversal' errors, which fail the run.
 ATOBIT [rstn tstrobe xorq drvq] [d_rstn d_tstrobe d_xorq d_drvq] tobit
 .model tobit adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-ACTL [d_tclk d_rstn d_tstrobe d_xorq d_drvq]
-+ [d_tphase7 d_tphase6 d_tphase5 d_tphase4 d_tphase3 d_tphase2 d_tphase1 d_tphase0 d_tdone] testctl
-.model testctl d_cosim simulation="ivlng" sim_args=["tm_testctl.vvp"] delay=100p
-ATOVOLT [d_tphase7 d_tphase6 d_tphase5 d_tphase4 d_tphase3 d_tphase2 d_tphase1 d_tphase0 d_tdone]
-+ [tphase7 tphase6 tphase5 tphase4 tphase3 tphase2 tphase1 tphase0 tdone] tovolt
-.model tovolt dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+ACTL [d_tclk d_rstn d_tstrobe d_xorq d_drvq] [d_idle] testctl
+.model testctl d_cosim simulation="ivlng" sim_args=["testmode_ctl.vvp"] delay=100p
 
 .control
 * compile the controller into the run folder
-shell iverilog -g2012 -o tm_testctl.vvp $ROOT/rtl/tm_testctl.sv
+shell iverilog -g2012 -o testmode_ctl.vvp $ROOT/benches/testmode_ctl.sv $ROOT/rtl/tm_testctl.sv
 
-save v(vdd) v(pwm) v(tdone) v(tphase0) v(tphase1) v(tphase2) v(tphase3) v(tphase4) v(tphase5)
-+ v(tphase6) v(tphase7) v(x1.agc_p) v(x1.agc_n) v(x1.vcm) v(x1.t0) v(x1.t1) v(x1.t2) v(x1.t4) v(x1.t8)
+save v(vdd) v(pwm) v(x1.agc_p) v(x1.agc_n) v(x1.vcm) v(x1.t0) v(x1.t1) v(x1.t2) v(x1.t4) v(x1.t8)
 + v(x1.t16) v(x1.t31)
 tran 2n 84u 0 4n
 
-* read the code at the end of the run
-let last = length(v(tdone)) - 1
+let last = length(v(vdd)) - 1
 let half = v(vdd)[last] / 2
-let done = v(tdone)[last] gt half
-let code = 0
-let weight = 1
-foreach node tphase0 tphase1 tphase2 tphase3 tphase4 tphase5 tphase6 tphase7
-  let code = code + weight * (v($node)[last] gt half)
-  let weight = 2 * weight
-end
 echo "lag $&lag_deg" > testmode.dat
-echo "tdone $&done" >> testmode.dat
-echo "tphase $&code" >> testmode.dat
-echo "tphase = $&code"
-
-* note when tdone rose
-if done
-  meas tran tdone_at when v(tdone)=$&half rise=1
-  let tdone_us = tdone_at * 1e6
-  echo "tdone_us $&tdone_us" >> testmode.dat
-end
 
 * average the switch duty, the tap and the AGC amplitude over the last 4 us of each code
 let start = 21u

@@ -13,9 +13,14 @@ AMPLITUDE = 0.15
 STEP = 0.7 * AMPLITUDE / 31
 
 
-def lines(lag=100.0, tphase=142, tdone=1, taps=None, shift=0.0):
+def record(tphase=142, tdone=1):
+    """The controller record of benches/testmode_ctl.sv: two lines once TDONE rose, else empty."""
+    return f"tdone_us 80.359\ntphase {tphase}\n" if tdone else ""
+
+
+def lines(lag=100.0, taps=None, shift=0.0):
     taps = taps or {code: code for code in CODES}
-    text = [f"lag {lag}", f"tdone {tdone}", f"tphase {tphase}", "tdone_us 80.1"]
+    text = [f"lag {lag}"]
     for code in CODES:
         # Duty of the window whose threshold sits at tap taps[code] plus the shift
         x = taps[code] * STEP + shift
@@ -24,10 +29,13 @@ def lines(lag=100.0, tphase=142, tdone=1, taps=None, shift=0.0):
     return "\n".join(text) + "\n"
 
 
-def run(tmp_path, text):
+def run(tmp_path, text, outputs=None):
     path = tmp_path / "testmode.dat"
     path.write_text(text)
-    result = subprocess.run([sys.executable, str(SCRIPT), "--file", str(path)], capture_output=True, text=True)
+    outputs_path = tmp_path / "testmode_ctl.txt"
+    outputs_path.write_text(record() if outputs is None else outputs)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--file", str(path), "--controller", str(outputs_path)],
+                            capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line:
@@ -47,8 +55,8 @@ def test_exact_reading(tmp_path):
 
 def test_code_error_sign(tmp_path):
     print("a code two steps high reads +1.4 degrees, two steps low -1.4")
-    _, high = run(tmp_path, lines(tphase=144))
-    _, low = run(tmp_path, lines(tphase=140))
+    _, high = run(tmp_path, lines(), record(tphase=144))
+    _, low = run(tmp_path, lines(), record(tphase=140))
     assert abs(high["code_err_deg"][0] - (144 * 180 / 256 - 100)) < 1e-3
     assert abs(low["code_err_deg"][0] - (140 * 180 / 256 - 100)) < 1e-3
 
@@ -73,7 +81,7 @@ def test_threshold_shift_in_steps(tmp_path):
 
 def test_tdone_low_fails(tmp_path):
     print("TDONE low at the end must fail")
-    result, _ = run(tmp_path, lines(tdone=0))
+    result, _ = run(tmp_path, lines(), record(tdone=0))
     assert result.returncode != 0
 
 
@@ -87,6 +95,18 @@ def test_missing_code_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     print("a garbled line must fail")
     result, _ = run(tmp_path, lines() + "duty 4 nan? 0.6\n")
+    assert result.returncode != 0
+
+
+def test_half_record_fails(tmp_path):
+    print("a record with TPHASE but no TDONE time must fail")
+    result, _ = run(tmp_path, lines(), "tphase 142\n")
+    assert result.returncode != 0
+
+
+def test_second_rise_fails(tmp_path):
+    print("TDONE rising twice must fail")
+    result, _ = run(tmp_path, lines(), record() + record(tphase=150))
     assert result.returncode != 0
 
 

@@ -32,7 +32,7 @@ def read_records(path):
             except ValueError:
                 raise DataError(f"line {number} is not numeric: {line.strip()!r}")
             key = fields[0]
-            if key in ("lag", "tdone", "tphase", "tdone_us") and len(values) == 1:
+            if key == "lag" and len(values) == 1:
                 records[key] = values[0]
             elif key == "duty" and len(values) == 5:
                 code = int(values[0])
@@ -41,13 +41,41 @@ def read_records(path):
                 records["duty"][code] = values[1:]
             else:
                 raise DataError(f"line {number} is not understood: {line.strip()!r}")
-    for key in ("lag", "tdone", "tphase"):
-        if key not in records:
-            raise DataError(f"no {key} line in {path}")
+    if "lag" not in records:
+        raise DataError(f"no lag line in {path}")
     missing = [code for code in CODES if code not in records["duty"]]
     if missing:
         raise DataError(f"no duty line for codes {missing}")
     return records
+
+
+def read_controller(path):
+    """TDONE, TPHASE and the time TDONE rose, as benches/testmode_ctl.sv records them.
+
+    The wrapper writes a tdone_us and a tphase line when TDONE rises; a file without
+    them means that TDONE never rose.
+    """
+    if not os.path.exists(path):
+        raise DataError(f"{path} does not exist")
+    found = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 or fields[0] not in ("tdone_us", "tphase"):
+                raise DataError(f"{path} line {number} is not understood: {line.strip()!r}")
+            if fields[0] in found:
+                raise DataError(f"{path} line {number}: TDONE rose more than once")
+            try:
+                found[fields[0]] = float(fields[1])
+            except ValueError:
+                raise DataError(f"{path} line {number} is not numeric: {line.strip()!r}") from None
+    if not found:
+        return 0, None, None
+    if set(found) != {"tdone_us", "tphase"}:
+        raise DataError(f"{path} holds only {' '.join(found)}")
+    return 1, found["tphase"], found["tdone_us"]
 
 
 def code_error(records):
@@ -88,15 +116,23 @@ def duty_errors(records):
 def main():
     parser = argparse.ArgumentParser(description="Test-mode phase code and switch duty")
     parser.add_argument("--file", default="testmode.dat")
+    parser.add_argument("--controller", default="testmode_ctl.txt", help="the record of benches/testmode_ctl.sv")
     args = parser.parse_args()
 
-    path = args.file
-    if "SIGNOFF_DIR" in os.environ and not os.path.isabs(path) and not os.path.exists(path):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    paths = []
+    for path in (args.file, args.controller):
+        if "SIGNOFF_DIR" in os.environ and not os.path.isabs(path) and not os.path.exists(path):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        paths.append(path)
 
     try:
-        records = read_records(path)
-        log(f"read {path}: TPHASE {records['tphase']:.0f} for a lag of {records['lag']:.2f} deg")
+        records = read_records(paths[0])
+        records["tdone"], records["tphase"], tdone_us = read_controller(paths[1])
+        if tdone_us is None:
+            log(f"read {paths[0]} and {paths[1]}: TDONE never rose")
+        else:
+            log(f"read {paths[0]} and {paths[1]}: TPHASE {records['tphase']:.0f} for a lag of "
+                f"{records['lag']:.2f} deg, TDONE rose at {tdone_us:.3f} us")
         error = code_error(records)
         steps = duty_errors(records)
     except DataError as problem:

@@ -1,0 +1,32 @@
+`timescale 1ns/1ps
+// Test-mode bench wrapper around the test controller, for ngspice's d_cosim.
+// TPHASE and TDONE are recorded here, inside the co-simulation, when TDONE rises.
+// d_cosim gets one constant output only: any output that changed during the run made
+// ngspice back up its time step, and the Icarus shim then logged 'time reversal'.
+module testmode_ctl (
+    input  logic tclk,
+    input  logic rstn,
+    input  logic tstrobe,
+    input  logic xorq,
+    input  logic drvq,
+    output logic idle
+);
+    logic [7:0] tphase;
+    logic       tdone;
+    integer     record;
+
+    tm_testctl controller (
+        .tclk(tclk), .rstn(rstn), .tstrobe(tstrobe), .xorq(xorq), .drvq(drvq),
+        .tphase(tphase), .tdone(tdone)
+    );
+
+    assign idle = 1'b0;
+
+    initial record = $fopen("testmode_ctl.txt", "w");
+
+    always @(posedge tdone) begin
+        $fdisplay(record, "tdone_us %0.6f", $realtime / 1000.0);
+        $fdisplay(record, "tphase %0d", tphase);
+        $fflush(record);
+    end
+endmodule

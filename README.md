@@ -48,29 +48,38 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 ## Results
 
 The figures below are from the schematic (transistor-level cells with estimated wire loads, no
-extracted layout). Each names the command that made it, run on the committed cells.
+extracted layout). Each names the command that made it. The typical loop figures at xt = −308.2 ohm
+(`signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2`) and the testmode figures are from the
+committed cells and benches. The other loop figures, ped, stability and the restart rows are from the
+cells before tm_tdac's tree became NMOS passes, a tree that idles outside test mode, and the restart
+rows from before their bench took KLU and trtol=20. The agc bench holds no tm_tdac.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
 | function_typ: loop locks and holds every C_Error step | 1 | 1 | | | `signoff sim ... loop --corner CORNER` |
 | function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 | 1, 1 | 1, 1 | same |
-| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.02 | 1.09 | 1.31 | same |
-| residual_phase_stretch | ≤ 1 degree (stretch) | 1.02 | 1.09 | 1.31 | same |
+| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.04 | 1.09 | 1.31 | same |
+| residual_phase_stretch | ≤ 1 degree (stretch) | 1.04 | 1.09 | 1.31 | same |
 | settling to 3 degrees after a C_Error step | ≤ 25 us | 0 | 0 | 0 | same |
 | power | ≤ 1.6 mW | 0.616 | 0.488 | 0.744 | same |
 | agc_amplitude, 63 to 200 mV | ±5% | −3.0 to +0.9 | −15.4 to −2.2 | −4.2 to −0.4 | `signoff sim ... agc --corner CORNER` |
 | ped_offset, mean ± 3σ of 30 samples | ±2 degrees | | −1.03 to −0.17 (63 mV), −0.51 to +0.37 (200 mV) | | `signoff sim ... ped --corner slow_1p08V_0C` |
 | stability, least phase margin | ≥ 45 degrees | 66.8 | 68.0 | 65.3 | `signoff sim ... stability --corner CORNER` |
-| testmode_code, 100 degree lag | ±1 degree | not measured | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
-| testmode_duty (project row), threshold from the duty | ±0.5 step | not measured | | | same |
+| testmode_code, 100 degree lag | ±1 degree | −0.16 (TPHASE 142) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
+| testmode_duty (project row), threshold from the duty | ±0.5 step | −0.61 to +0.07 (codes 16 and 31 outside) | | | same |
 | restart_strobe (project row) | ≤ 25 us | 5.4 | | | `signoff sim ... restart --corner typ_1p20V_27C` |
 | restart_gap (project row) | ≤ 25 us | 14.9 | | | same |
 
 The loop locks from power-up in 25 us at typical (xt = −308.2 ohm) and 33 us at slow. One loop run
-costs 26 to 30 CPU minutes, against a budget of 15 (doc/runtime.rst). The testmode bench (84 us with TCLK
-running and the controller in d_cosim) did not finish within 50 minutes at typical, so its two
-rows have no figure yet. The rows not listed here (the model, its agreement with the transistors, the logic flow)
-are not built yet and stand in signoff/pending.
+costs 19.1 CPU minutes at typical with the committed cells and the bench's KLU solver and trtol=20,
+against a budget of 15 (doc/runtime.rst has the attempts and the CPU time of each corner). At slow the
+agc bench's 150 mV step has not settled at the end of its 10 us segment (the amplitude still moved
+3.2% between its last two periods and the two before), so the −15.4% there is not a steady-state
+figure yet.
+The testmode bench runs the controller in Icarus through d_cosim, with TCLK from a digital source
+and TPHASE recorded inside the co-simulation (doc/notes/testmode.rst); TDONE rises at 80.36 us.
+The rows not listed here (the model, its agreement with the transistors, the logic flow) are not built
+yet and stand in signoff/pending.
 
 ## Use
 

@@ -24,12 +24,9 @@ RC4 tcode4 0 1k
 * IP
 .include cells/tonus_match.spice
 
-* Solver and time-step control. KLU gives the same cycle-by-cycle phase error as the default
-* solver (0.0015 degree at most) and trtol=20 stays within 0.03 degree of trtol=7 over the
-* C_Error window, both against reltol=1e-4 with gear (doc/runtime.rst), for 12% fewer Newton
-* iterations. reltol=2e-4 or trtol=50 on top moved it by 0.13 to 0.15 degree, more than the
-* 0.1 degree allowed.
-.option klu trtol=20
+* The signoff options alone (reltol=1e-4, gear, default solver). KLU with trtol=20 ran 12% fewer
+* Newton iterations within 0.03 degree at typical, but two CI runs at the spread ends stopped on
+* 'timestep too small' at the bench switch (doc/runtime.rst).
 X1 vdd 0 ibias sense_p vmid drive_p vmid pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4 xorq drvq tonus_match
 CXQ xorq 0 20f
 CDQ drvq 0 20f

@@ -29,9 +29,6 @@ RC4 tcode4 0 1k
 
 * IP
 .include cells/tonus_match.spice
-
-* KLU and trtol=20 as in the loop bench (doc/runtime.rst)
-.option klu trtol=20
 X1 vdd 0 ibias sense_p vmid drive_p vmid pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4 xorq drvq tonus_match
 CXQ xorq 0 20f
 CDQ drvq 0 20f

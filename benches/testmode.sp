@@ -6,7 +6,8 @@
 
 .include cells/tonus_match.spice
 
-* KLU as in the loop bench. ngspice sets trtol to 1 itself when XSPICE devices are present.
+* KLU solver, with which this deck measured its rows (doc/notes/testmode.rst). ngspice sets trtol
+* to 1 itself when XSPICE devices are present.
 .option klu
 
 * supply and bench references

@@ -4,7 +4,8 @@ Loop bench run time
 The loop bench simulates the whole IP with its tank for 150 us, from the supply ramp through three
 C_Error half-periods. Its CPU time is ngspice's total analysis time, which the bench prints with
 ``rusage time`` and the loop measurement reports as ``cpu_min``. The budget is 15 CPU minutes a
-corner, with a goal of 8. It is still missed: 19.1 CPU minutes at typical.
+corner, with a goal of 8. It is still missed: 24.4 CPU minutes at typical with the setting the
+bench keeps (19.1 with KLU and trtol=20, which failed at two spread ends, below).
 
 What the CPU time depends on
 ----------------------------
@@ -77,8 +78,13 @@ is allowed only within 0.1 degree.
 
    (trtol=20, 50 and reltol=2e-4 here ran with two device threads, trtol=30 with one.)
 
-The loop bench now runs with KLU and trtol=20 (benches/loop.sp), the setting with a margin of four
-to the 0.1 degree allowed; trtol=30 would save another 6% of the iterations with 0.073 degree.
+The loop bench ran with KLU and trtol=20 for one CI rehearsal (a clean clone of the commit that
+set it, ``.ci/run``, eight runs side by side). Seven of the nine loop runs it reached gave locked = 1
+at 16.7 to 19.1 CPU minutes, but two stopped with 'Timestep too small': typ_1p20V_27C at
+xt = -267.8 ohm at 121.8 us (trouble with node ibias) and slow_1p08V_0C at xt = -346.5 ohm at 83.4 us
+(trouble with the bench switch SAC). A setting that stops runs is not usable, so the loop and
+restart benches went back to the signoff options alone (reltol=1e-4, gear, default solver). Which of
+KLU and trtol=20 caused the stops has not been separated.
 
 CPU time a corner
 -----------------
@@ -86,8 +92,8 @@ CPU time a corner
 ================ ======== ======== ============ ============================================================
 Corner           xt (ohm) MOS      CPU minutes  Run
 ================ ======== ======== ============ ============================================================
-typ_1p20V_27C    -308.2   314      19.1         ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --at xt=-308.2 --out build/loopnew``, KLU and trtol=20, four runs side by side
-typ_1p20V_27C    -308.2   314      24.4         same command with reltol=1e-4, gear and no other option, five runs side by side (the reference of attempt 3)
+typ_1p20V_27C    -308.2   314      24.4         ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --at xt=-308.2``, the committed bench, five runs side by side (the reference of attempt 3)
+typ_1p20V_27C    -308.2   314      19.1         same command with ``--out build/loopnew`` and KLU with trtol=20 in the deck, four runs side by side
 typ_1p20V_27C    -308.2   376      28.3         ``signoff sim ... loop --corner typ_1p20V_27C``, previous cells, reltol=1e-4 and gear
 typ_1p20V_27C    -346.5   376      28.2         same run
 typ_1p20V_27C    -267.8   376      26.9         same run
@@ -99,8 +105,8 @@ fast_1p32V_85C   -346.5   376      30.0         same run
 fast_1p32V_85C   -267.8   376      27.8         same run
 ================ ======== ======== ============ ============================================================
 
-The slow and fast corners have not been run alone on the 314-MOS cells with the new setting; CI
-runs them, eight at a time, and prints each run's ``cpu_min``.
+The slow and fast corners have not been run on the 314-MOS cells with the committed setting
+outside CI; CI runs them, eight at a time, and prints each run's ``cpu_min``.
 
 Where the time goes
 -------------------

@@ -26,8 +26,7 @@ Design failures of the bench
    wraps the controller, records TPHASE and the time TDONE rose into testmode_ctl.txt inside the
    co-simulation, and gives d_cosim one constant output, so no output switches during the run.
 3. ngspice sets trtol to 1 by itself when XSPICE devices are present ('Reducing trtol to 1 for
-   xspice A devices'), so the trtol=20 of the loop bench does not carry over to this deck; it keeps
-   KLU only.
+   xspice A devices'), so a trtol option in this deck has no effect; it runs the KLU solver.
 
 Results
 -------

@@ -52,14 +52,14 @@ extracted layout). Each names the command that made it. The typical loop figures
 (`signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2`) and the testmode figures are from the
 committed cells and benches. The other loop figures, ped, stability and the restart rows are from the
 cells before tm_tdac's tree became NMOS passes, a tree that idles outside test mode, and the restart
-rows from before their bench took KLU and trtol=20. The agc bench holds no tm_tdac.
+rows were run on those cells too. The agc bench holds no tm_tdac.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
 | function_typ: loop locks and holds every C_Error step | 1 | 1 | | | `signoff sim ... loop --corner CORNER` |
 | function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 | 1, 1 | 1, 1 | same |
-| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.04 | 1.09 | 1.31 | same |
-| residual_phase_stretch | ≤ 1 degree (stretch) | 1.04 | 1.09 | 1.31 | same |
+| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.02 | 1.09 | 1.31 | same |
+| residual_phase_stretch | ≤ 1 degree (stretch) | 1.02 | 1.09 | 1.31 | same |
 | settling to 3 degrees after a C_Error step | ≤ 25 us | 0 | 0 | 0 | same |
 | power | ≤ 1.6 mW | 0.616 | 0.488 | 0.744 | same |
 | agc_amplitude, 63 to 200 mV | ±5% | −3.0 to +0.9 | −15.4 to −2.2 | −4.2 to −0.4 | `signoff sim ... agc --corner CORNER` |
@@ -71,8 +71,8 @@ rows from before their bench took KLU and trtol=20. The agc bench holds no tm_td
 | restart_gap (project row) | ≤ 25 us | 14.9 | | | same |
 
 The loop locks from power-up in 25 us at typical (xt = −308.2 ohm) and 33 us at slow. One loop run
-costs 19.1 CPU minutes at typical with the committed cells and the bench's KLU solver and trtol=20,
-against a budget of 15 (doc/runtime.rst has the attempts and the CPU time of each corner). At slow the
+costs 24.4 CPU minutes at typical with the committed cells, against a budget of 15 (doc/runtime.rst
+has the attempts, among them KLU with trtol=20 at 19.1 minutes, which stopped two spread-end runs). At slow the
 agc bench's 150 mV step has not settled at the end of its 10 us segment (the amplitude still moved
 3.2% between its last two periods and the two before), so the −15.4% there is not a steady-state
 figure yet.

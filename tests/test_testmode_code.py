@@ -80,7 +80,7 @@ def test_threshold_shift_in_steps(tmp_path):
 
 
 def test_tdone_low_fails(tmp_path):
-    print("TDONE low at the end must fail")
+    print("TDONE that never rose must fail")
     result, _ = run(tmp_path, lines(), record(tdone=0))
     assert result.returncode != 0
 

@@ -80,7 +80,7 @@ def read_controller(path):
 
 def code_error(records):
     if records["tdone"] != 1:
-        raise DataError("TDONE is low at the end of the run, so TPHASE is not valid")
+        raise DataError("TDONE never rose, so TPHASE is not valid")
     code = records["tphase"]
     if code != int(code) or not 0 <= code <= 255:
         raise DataError(f"TPHASE {code} is not an 8-bit code")

@@ -52,8 +52,8 @@ def read_records(path):
 def read_controller(path):
     """TDONE, TPHASE and the time TDONE rose, as benches/testmode_ctl.sv records them.
 
-    The wrapper writes a tdone_us and a tphase line when TDONE rises; a file without
-    them means that TDONE never rose.
+    The wrapper writes a tdone_us line when TDONE rises and a tphase line one TCLK later; a
+    file without them means that TDONE never rose, and one with only tdone_us is an error.
     """
     if not os.path.exists(path):
         raise DataError(f"{path} does not exist")

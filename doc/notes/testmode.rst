@@ -23,8 +23,12 @@ Design failures of the bench
    failed run. It happened alike with the outputs as analog nodes through dac_bridges (1 ns and
    200 ns ramps), as digital nodes written out with eprvcd, with the clock from d_osc or from a
    d_source file, and with the controller's output delay at 100 ps or 0. Fix: benches/testmode_ctl.sv
-   wraps the controller, records TPHASE and the time TDONE rose into testmode_ctl.txt inside the
+   wraps the controller, records the time TDONE rose and TPHASE into testmode_ctl.txt inside the
    co-simulation, and gives d_cosim one constant output, so no output switches during the run.
+   TPHASE is read at the TCLK edge after the one that set TDONE: both are set on the same edge,
+   and a read in the block woken by TDONE's rise depended on the order of that edge's updates.
+   ``signoff sim ... testmode --corner typ_1p20V_27C --out build/tm6`` with the later read gave the
+   same TPHASE 142.
 3. ngspice sets trtol to 1 by itself when XSPICE devices are present ('Reducing trtol to 1 for
    xspice A devices'), so a trtol option in this deck has no effect; it runs the KLU solver.
 

@@ -11,6 +11,9 @@
 VDD vdd 0 pwl(0 0 1u {vdd})
 VMIDS vmid_s 0 pwl(0 0 1u {vdd/2})
 RMID vmid_s vmid 10
+* decoupled mid reference: every drive edge moved vmid by about 20 mV through the drive divider,
+* and runs with a looser charge tolerance stopped there on 'timestep too small' (doc/runtime.rst)
+CMID vmid 0 10n
 IB vdd ibias 10u
 VRST rst_s 0 pwl(0 0 3u 0 3.01u {vdd})
 RRST rst_s rstn 1k
@@ -24,9 +27,12 @@ RC4 tcode4 0 1k
 * IP
 .include cells/tonus_match.spice
 
-* The signoff options alone (reltol=1e-4, gear, default solver). KLU with trtol=20 ran 12% fewer
-* Newton iterations within 0.03 degree at typical, but two CI runs at the spread ends stopped on
-* 'timestep too small' at the bench switch (doc/runtime.rst).
+* The signoff options (reltol=1e-4, gear, default solver) with a charge tolerance of 2e-13 C
+* instead of 1e-14: the femtofarad device capacitances then take larger steps at the edges, while
+* the tank, C_S and the filters hold far more charge and stay under reltol. 27% fewer Newton
+* iterations, within 0.04 degree of the cycle-by-cycle phase error with the default tolerance at
+* typical (doc/runtime.rst, attempt 4). KLU, trtol and vntol stopped runs on 'timestep too small'.
+.option chgtol=2e-13
 X1 vdd 0 ibias sense_p vmid drive_p vmid pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4 xorq drvq tonus_match
 CXQ xorq 0 20f
 CDQ drvq 0 20f

@@ -4,8 +4,12 @@ Loop bench run time
 The loop bench simulates the whole IP with its tank for 150 us, from the supply ramp through three
 C_Error half-periods. Its CPU time is ngspice's total analysis time, which the bench prints with
 ``rusage time`` and the loop measurement reports as ``cpu_min``. The budget is 15 CPU minutes a
-corner, with a goal of 8. It is still missed: 24.4 CPU minutes at typical with the setting the
-bench keeps (19.1 with KLU and trtol=20, which failed at two spread ends, below).
+corner, with a goal of 8. It is still missed. Since attempt 4 the bench keeps a charge tolerance
+of 2e-13 C and a decoupled mid reference, and one typical run takes 665,386 Newton iterations, 27%
+fewer than with the signoff options alone. Those iterations took 28.4 to 30.3 CPU minutes in the
+runs below, while an hour or two earlier on the same machine almost the same deck (without the
+decoupling capacitor, 666,169 iterations) took 16.8, and the signoff options alone 24.4: the
+machine's speed moves this figure as much as the deck does.
 
 What the CPU time depends on
 ----------------------------
@@ -86,8 +90,85 @@ xt = -267.8 ohm at 121.8 us (trouble with node ibias) and slow_1p08V_0C at xt = 
 restart benches went back to the signoff options alone (reltol=1e-4, gear, default solver). Which of
 KLU and trtol=20 caused the stops has not been separated.
 
+4. Charge tolerance (314 MOS). ngspice's local truncation error test holds each
+   capacitor's charge to reltol times the larger of its charge and chgtol (default 1e-14 C). The
+   device capacitances of the slicers, gates and switches hold a few femtocoulombs, so chgtol sets
+   their tolerance and the step at every edge, while the tank, C_S, the filters and the integrator
+   hold far more charge than chgtol and stay under reltol=1e-4. Each row below is one
+   ``ngspice -b run.sp`` of the deck that ``signoff sim ... loop --corner typ_1p20V_27C --at
+   xt=-308.2`` writes, with the setting added and ``rusage all``, against the same deck without it
+   (916,721 iterations, 249,707 time points, identical to the reference of attempt 3):
+
+   ====================================== =========== ================== =====================
+   Setting added to reltol=1e-4, gear     Iterations  Largest difference Verdict
+   ====================================== =========== ================== =====================
+   chgtol=1e-13                           710,726     0.035 degree       equal
+   chgtol=2e-13                           666,169     0.032 degree       equal
+   chgtol=5e-13                           613,297     0.065 degree       equal, but stopped at slow
+   chgtol=1e-12                           571,491     0.153 degree       not equal
+   chgtol=1e-13, trtol=12                 649,590     0.054 degree       equal
+   chgtol=2e-13, trtol=12                 603,847     0.090 degree       equal, 0.01 to spare
+   chgtol=1e-13, largest step 5 ns        699,141     0.065 degree       equal
+   chgtol=1e-13, abstol=1e-11             705,393     0.033 degree       equal, no gain
+   chgtol=5e-13, itl4=6 or itl4=20        613,297     as chgtol=5e-13    no change
+   chgtol=5e-13, vntol=1e-5               (stopped)   none               'timestep too small' at 38.6 us (node ibias)
+   chgtol=2e-13, KLU                      (stopped)   none               'timestep too small' at 105.0 us (node vmid)
+   chgtol=2e-13, smooth bench switch      (stopped)   none               'timestep too small' at 23.4 us (node ibias)
+   ====================================== =========== ================== =====================
+
+   The smooth bench switch was a B source whose conductance rises from 1 nS to 1 S over a logistic
+   of 20 mV around VDD/2 of PWM. The looser charge tolerance takes fewer time points but more
+   Newton iterations each: 3.7 a point in the reference, 4.9 at chgtol=2e-13 and 5.2 at 5e-13, so
+   the gain levels off. Short decks of one block with a sine input (tm_pwm, tm_ped, the AGC) took
+   3.4 to 3.6 iterations a point at the reference setting, the tank with its bench switch alone 2.0.
+
+   Runs at the spread ends then showed the stops of attempt 3 again: chgtol=5e-13 stopped at
+   slow_1p08V_0C, xt = -346.5 ohm, at 95.2 us, and chgtol=2e-13 at fast_1p32V_85C, xt = -267.8
+   ohm, at 40.2 us, both with trouble at node vmid, the bench's mid reference behind its 10 ohm
+   source resistance, which every drive edge moves by about 20 mV through the drive divider. With
+   a 10 nF decoupling capacitor on vmid, and apart from that with 1 pF on ibias, the three runs
+   that had stopped earliest (the two with trouble at ibias and the fast one) ran past 50 us. That
+   is suggestive only, since any change in the deck moves the trajectory, so the setting was then
+   run whole at all nine points.
+
+   The bench keeps chgtol=2e-13 with the 10 nF on vmid (CMID in benches/loop.sp). With CMID in
+   both, the reference (default chgtol) took 915,427 iterations and the setting 665,386 at
+   typ_1p20V_27C, xt = -308.2 ohm, 27% fewer, with a largest difference of 0.038 degree (CMID alone
+   moved the reference by 0.039 degree, and the setting lies within 0.066 degree of the reference
+   without CMID). All nine corner and spread runs of the setting ran to 150 us and locked (below).
+   restart.sp keeps the signoff options alone and no CMID; it was not run with the new setting.
+
 CPU time a corner
 -----------------
+
+With the setting the bench keeps (chgtol=2e-13 and CMID), each run an ``ngspice -b run.sp`` of
+the deck that ``signoff sim ... loop --corner CORNER`` writes, with ``rusage all``, ten runs side
+by side on the 8 cores (the nine below and the reference with CMID, 915,427 iterations in 2468.8
+CPU seconds):
+
+================ ======== ======== =========== ============ ====================================
+Corner           xt (ohm) MOS      Iterations  CPU minutes  Loop measurement
+================ ======== ======== =========== ============ ====================================
+typ_1p20V_27C    -308.2   314      665,386     28.4         locked, lock at 24.4 us, residual 1.07 degree
+typ_1p20V_27C    -346.5   314      663,044     27.9         locked, 32.4 us, 1.08 degree
+typ_1p20V_27C    -267.8   314      636,533     28.2         locked, 10.8 us, 1.12 degree
+slow_1p08V_0C    -308.2   314      609,086     27.4         locked, 32.4 us, 0.96 degree
+slow_1p08V_0C    -346.5   314      608,509     27.3         locked, 37.2 us, 0.98 degree
+slow_1p08V_0C    -267.8   314      580,027     25.4         locked, 14.8 us, 0.88 degree
+fast_1p32V_85C   -308.2   314      679,903     29.4         locked, 10.8 us, 1.34 degree
+fast_1p32V_85C   -346.5   314      684,171     30.2         locked, 33.2 us, 1.33 degree
+fast_1p32V_85C   -267.8   314      656,315     27.7         locked, 14.8 us, 1.46 degree
+================ ======== ======== =========== ============ ====================================
+
+Ten runs on eight cores share them, so these CPU minutes are high by about the ratio of the load:
+the typical deck with chgtol=2e-13 and without CMID took 16.8 CPU minutes (666,169 iterations)
+as one of six or seven runs side by side, two hours earlier. ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --out build/typ7``, three runs
+side by side and nothing else on the machine, then gave the same figures at xt = -308.2 ohm
+(residual 1.0654 degree) at 30.3 CPU minutes, and 29.8 and 29.4 at -346.5 and -267.8 ohm: a
+start-up probe of 4 us of the same deck took 27 s for 9,923 iterations then, 2.7 ms an iteration
+against 1.5 ms in the runs of attempt 4 two hours before.
+
+The figures before attempt 4, with the signoff options alone:
 
 ================ ======== ======== ============ ============================================================
 Corner           xt (ohm) MOS      CPU minutes  Run

@@ -48,20 +48,22 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 ## Results
 
 The figures below are from the schematic (transistor-level cells with estimated wire loads, no
-extracted layout). Each names the command that made it. The typical loop figures at xt = −308.2 ohm
-(`signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2`) and the testmode figures are from the
-committed cells and benches. The other loop figures, ped, stability and the restart rows are from the
-cells before tm_tdac's tree became NMOS passes, a tree that idles outside test mode, and the restart
-rows were run on those cells too. The agc bench holds no tm_tdac.
+extracted layout). Each names the command that made it. The typical loop figures
+(`signoff sim ... loop --corner typ_1p20V_27C --out build/typ7`) and the testmode figures are from the
+committed cells and benches. The slow and fast loop figures are from `ngspice -b` of the decks that
+`signoff sim ... loop --corner CORNER` writes, with the committed bench's charge tolerance and mid
+decoupling in them, measured by tools/loop_phase.py (doc/runtime.rst, attempt 4). Ped, stability and
+the restart rows are from the cells before tm_tdac's tree became NMOS passes, a tree that idles
+outside test mode. The agc bench holds no tm_tdac.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
 | function_typ: loop locks and holds every C_Error step | 1 | 1 | | | `signoff sim ... loop --corner CORNER` |
 | function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 | 1, 1 | 1, 1 | same |
-| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.02 | 1.09 | 1.31 | same |
-| residual_phase_stretch | ≤ 1 degree (stretch) | 1.02 | 1.09 | 1.31 | same |
+| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.07 | 0.96 | 1.34 | same |
+| residual_phase_stretch | ≤ 1 degree (stretch) | 1.07 | 0.96 | 1.34 | same |
 | settling to 3 degrees after a C_Error step | ≤ 25 us | 0 | 0 | 0 | same |
-| power | ≤ 1.6 mW | 0.616 | 0.488 | 0.744 | same |
+| power | ≤ 1.6 mW | 0.616 | 0.488 | 0.745 | same |
 | agc_amplitude, 63 to 200 mV | ±5% | −3.0 to +0.9 | −15.4 to −2.2 | −4.2 to −0.4 | `signoff sim ... agc --corner CORNER` |
 | ped_offset, mean ± 3σ of 30 samples | ±2 degrees | | −1.03 to −0.17 (63 mV), −0.51 to +0.37 (200 mV) | | `signoff sim ... ped --corner slow_1p08V_0C` |
 | stability, least phase margin | ≥ 45 degrees | 66.8 | 68.0 | 65.3 | `signoff sim ... stability --corner CORNER` |
@@ -70,9 +72,11 @@ rows were run on those cells too. The agc bench holds no tm_tdac.
 | restart_strobe (project row) | ≤ 25 us | 5.4 | | | `signoff sim ... restart --corner typ_1p20V_27C` |
 | restart_gap (project row) | ≤ 25 us | 14.9 | | | same |
 
-The loop locks from power-up in 25 us at typical (xt = −308.2 ohm) and 33 us at slow. One loop run
-costs 24.4 CPU minutes at typical with the committed cells, against a budget of 15 (doc/runtime.rst
-has the attempts, among them KLU with trtol=20 at 19.1 minutes, which stopped two spread-end runs). At slow the
+The loop locks from power-up in 24.4 us at typical (xt = −308.2 ohm) and 32.4 us at slow. One loop run
+takes 665,386 Newton iterations at typical, 27% fewer than with the signoff options alone, and cost
+30.3 CPU minutes in the run above against a budget of 15; 666,169 iterations of the deck without its
+mid decoupling took 16.8 minutes two
+hours earlier on the same machine (doc/runtime.rst has the four attempts and the machine's speed). At slow the
 agc bench's 150 mV step has not settled at the end of its 10 us segment (the amplitude still moved
 3.2% between its last two periods and the two before), so the −15.4% there is not a steady-state
 figure yet.

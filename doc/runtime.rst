@@ -173,7 +173,7 @@ The figures before attempt 4, with the signoff options alone:
 ================ ======== ======== ============ ============================================================
 Corner           xt (ohm) MOS      CPU minutes  Run
 ================ ======== ======== ============ ============================================================
-typ_1p20V_27C    -308.2   314      24.4         ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --at xt=-308.2``, the committed bench, five runs side by side (the reference of attempt 3)
+typ_1p20V_27C    -308.2   314      24.4         ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --at xt=-308.2``, the bench before attempt 4, five runs side by side (the reference of attempt 3)
 typ_1p20V_27C    -308.2   314      19.1         same command with ``--out build/loopnew`` and KLU with trtol=20 in the deck, four runs side by side
 typ_1p20V_27C    -308.2   376      28.3         ``signoff sim ... loop --corner typ_1p20V_27C``, previous cells, reltol=1e-4 and gear
 typ_1p20V_27C    -346.5   376      28.2         same run
@@ -200,3 +200,9 @@ with their 10 ns delays, the error amplifier's switches and the window's end fol
 within 60 ns. A quarter of all time points are rejected and retried. What is left to reach 15
 minutes is in the circuit: fewer distinct edge instants a period (the peak detector's phase
 sequence is the largest) or about 60 fewer MOS at the same iteration count.
+
+With chgtol=5e-13 (attempt 4) a carrier period at 100 us took 509 accepted points against 990 in
+the reference: about 200 from the 4 ns floor, 36 at each drive edge, 49 to 54 at each window
+opening, where the bench switch closes on about 5 V and discharges through its 1 ohm in half a
+nanosecond, 43 to 54 at each sense zero crossing and 36 at each window end. The window openings,
+set by the bench switch, are now the largest cluster.

@@ -168,6 +168,10 @@ side by side and nothing else on the machine, then gave the same figures at xt =
 start-up probe of 4 us of the same deck took 27 s for 9,923 iterations then, 2.7 ms an iteration
 against 1.5 ms in the runs of attempt 4 two hours before.
 
+A clean-clone ``.ci/run`` of the commit that set it (235cd53, eight runs side by side) gave the
+same loop figures at all nine points, with ``cpu_min`` 23.6, 22.1 and 21.9 at typical (xt = -308.2,
+-346.5, -267.8 ohm), 21.4, 21.6 and 20.5 at slow and 21.5, 23.6 and 22.4 at fast.
+
 The figures before attempt 4, with the signoff options alone:
 
 ================ ======== ======== ============ ============================================================

@@ -74,7 +74,7 @@ outside test mode. The agc bench holds no tm_tdac.
 
 The loop locks from power-up in 24.4 us at typical (xt = −308.2 ohm) and 32.4 us at slow. One loop run
 takes 665,386 Newton iterations at typical, 27% fewer than with the signoff options alone, and cost
-30.3 CPU minutes in the run above against a budget of 15; 666,169 iterations of the deck without its
+30.3 CPU minutes in the run above and 23.6 in a clean-clone CI run (eight runs side by side) against a budget of 15; 666,169 iterations of the deck without its
 mid decoupling took 16.8 minutes two
 hours earlier on the same machine (doc/runtime.rst has the four attempts and the machine's speed). At slow the
 agc bench's 150 mV step has not settled at the end of its 10 us segment (the amplitude still moved

@@ -31,7 +31,7 @@ RC4 tcode4 0 1k
 * instead of 1e-14: the femtofarad device capacitances then take larger steps at the edges, while
 * the tank, C_S and the filters hold far more charge and stay under reltol. 27% fewer Newton
 * iterations, within 0.04 degree of the cycle-by-cycle phase error with the default tolerance at
-* typical (doc/runtime.rst, attempt 4). KLU (alone and with trtol=20) and vntol=1e-5 stopped runs.
+* typical (doc/runtime.rst, attempt 4). KLU with trtol=20 or with chgtol, and vntol=1e-5, stopped runs.
 .option chgtol=2e-13
 X1 vdd 0 ibias sense_p vmid drive_p vmid pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4 xorq drvq tonus_match
 CXQ xorq 0 20f

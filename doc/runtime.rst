@@ -160,10 +160,10 @@ fast_1p32V_85C   -346.5   314      684,171     30.2         locked, 33.2 us, 1.3
 fast_1p32V_85C   -267.8   314      656,315     27.7         locked, 14.8 us, 1.46 degree
 ================ ======== ======== =========== ============ ====================================
 
-Ten runs on eight cores share them, so these CPU minutes are high by about the ratio of the load:
-the typical deck with chgtol=2e-13 and without CMID took 16.8 CPU minutes (666,169 iterations)
-as one of six or seven runs side by side, two hours earlier. ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --out build/typ7``, three runs
-side by side and nothing else on the machine, then gave the same figures at xt = -308.2 ohm
+These CPU minutes do not follow the load alone: the typical deck with chgtol=2e-13 and without
+CMID took 16.8 CPU minutes (666,169 iterations) as one of six or seven runs side by side, two hours
+earlier, and ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --out build/typ7``, three runs
+side by side and nothing else on the machine, after the ten, gave the same figures at xt = -308.2 ohm
 (residual 1.0654 degree) at 30.3 CPU minutes, and 29.8 and 29.4 at -346.5 and -267.8 ohm: a
 start-up probe of 4 us of the same deck took 27 s for 9,923 iterations then, 2.7 ms an iteration
 against 1.5 ms in the runs of attempt 4 two hours before.

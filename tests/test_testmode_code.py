@@ -104,6 +104,12 @@ def test_half_record_fails(tmp_path):
     assert result.returncode != 0
 
 
+def test_tphase_missing_fails(tmp_path):
+    print("a record with the TDONE time but no TPHASE (the run ended before the next TCLK) must fail")
+    result, _ = run(tmp_path, lines(), "tdone_us 80.359\n")
+    assert result.returncode != 0
+
+
 def test_second_rise_fails(tmp_path):
     print("TDONE rising twice must fail")
     result, _ = run(tmp_path, lines(), record() + record(tphase=150))

@@ -48,13 +48,12 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 ## Results
 
 The figures below are from the schematic (transistor-level cells with estimated wire loads, no
-extracted layout). Each names the command that made it. The typical loop figures
-(`signoff sim ... loop --corner typ_1p20V_27C --out build/typ7`) and the testmode figures are from the
-committed cells and benches. The slow and fast loop figures are from `ngspice -b` of the decks that
-`signoff sim ... loop --corner CORNER` writes, with the committed bench's charge tolerance and mid
-decoupling in them, measured by tools/loop_phase.py (doc/runtime.rst, attempt 4). Ped, stability and
-the restart rows are from the cells before tm_tdac's tree became NMOS passes, a tree that idles
-outside test mode. The agc bench holds no tm_tdac.
+extracted layout). Each names the command that made it. The loop figures are from the committed
+cells and benches, in a clean-clone CI run of 235cd53 (`signoff run`, all three corners), and at
+typical also from `signoff sim ... loop --corner typ_1p20V_27C --out build/typ7`, which gave the
+same figures; the testmode figures are from the committed cells too. Ped, stability and the restart
+rows are from the cells before tm_tdac's tree became NMOS passes, a tree that idles outside test
+mode. The agc bench holds no tm_tdac.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
@@ -73,10 +72,8 @@ outside test mode. The agc bench holds no tm_tdac.
 | restart_gap (project row) | ≤ 25 us | 14.9 | | | same |
 
 The loop locks from power-up in 24.4 us at typical (xt = −308.2 ohm) and 32.4 us at slow. One loop run
-takes 665,386 Newton iterations at typical, 27% fewer than with the signoff options alone, and cost
-30.3 CPU minutes in the run above and 23.6 in a clean-clone CI run (eight runs side by side) against a budget of 15; 666,169 iterations of the deck without its
-mid decoupling took 16.8 minutes two
-hours earlier on the same machine (doc/runtime.rst has the four attempts and the machine's speed). At slow the
+takes 665,386 Newton iterations at typical and misses its budget of 15 CPU minutes; what it cost, and
+how much the machine's speed moves that, is in doc/runtime.rst. At slow the
 agc bench's 150 mV step has not settled at the end of its 10 us segment (the amplitude still moved
 3.2% between its last two periods and the two before), so the −15.4% there is not a steady-state
 figure yet.

@@ -170,7 +170,10 @@ against 1.5 ms in the runs of attempt 4 two hours before.
 
 A clean-clone ``.ci/run`` of the commit that set it (235cd53, eight runs side by side) gave the
 same loop figures at all nine points, with ``cpu_min`` 23.6, 22.1 and 21.9 at typical (xt = -308.2,
--346.5, -267.8 ohm), 21.4, 21.6 and 20.5 at slow and 21.5, 23.6 and 22.4 at fast.
+-346.5, -267.8 ohm), 21.4, 21.6 and 20.5 at slow and 21.5, 23.6 and 22.4 at fast. A second one, of a32de04 (the
+same bench), gave 15.6, 15.5 and 14.9 at typical, 14.8, 14.9 and 14.3 at slow and 15.4 and 16.0 at
+fast at -267.8 and -346.5 ohm, all locked; its fast run at -308.2 ohm had not ended when these
+figures were read.
 
 The figures before attempt 4, with the signoff options alone:
 

@@ -130,6 +130,31 @@ def test_fundamental_ignores_third_harmonic(tmp_path):
     assert figures["final_phase_err_deg"] == pytest.approx(1.0, abs=0.05)
 
 
+# Drive amplitude steps
+
+@pytest.mark.parametrize("before, after", [(5.0, 1.5), (1.5, 5.0)])
+def test_stepped_drive_keeps_every_cycle(tmp_path, before, after):
+    time, hb, cfix, pwm, swv, ivdd = signals(constant(1.5))
+    hb = hb / 5.0 * np.where(time < 100e-6, before, after)
+    path = write(tmp_path / "loop.dat", (time, hb, cfix, pwm, swv, ivdd))
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["final_phase_err_deg"] == pytest.approx(1.5, abs=0.05)
+    assert figures["residual_phase_err_deg"] == pytest.approx(1.5, abs=0.05)
+    assert figures["locked"] == 1
+
+
+def test_stopped_drive_gives_no_false_edges(tmp_path):
+    time, hb, cfix, pwm, swv, ivdd = signals(constant(-2.0))
+    gap = (time > 20e-6) & (time < 40e-6)
+    hb = np.where(gap, 0.0, hb)
+    path = write(tmp_path / "loop.dat", (time, hb, cfix, pwm, swv, ivdd))
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["final_phase_err_deg"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["residual_phase_err_deg"] == pytest.approx(2.0, abs=0.05)
+
+
 # Settling and lock
 
 def test_known_settling(tmp_path):

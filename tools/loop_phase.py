@@ -7,6 +7,7 @@ import re
 import sys
 
 import numpy as np
+from scipy.ndimage import maximum_filter1d, minimum_filter1d
 
 CARRIER_HZ = 1.25e6
 BAND_DEG = 3.0
@@ -15,6 +16,7 @@ TAIL_S = 5e-6
 WINDOW_TAIL_S = 20e-6
 SAMPLES_PER_CYCLE = 256
 MIN_CYCLES = 20
+MIN_SWING = 0.2
 COLUMNS = ("time", "v(hb)", "v(cfix)", "v(pwm)", "swv", "i_vdd")
 
 
@@ -87,9 +89,27 @@ def fundamental_phase(time, signal, starts, periods):
     return np.angle(samples @ kernel)
 
 
+def running_level(time, signal):
+    # Follow the drive's envelope over one and a half nominal periods, so that a drive whose amplitude
+    # steps keeps its edges; where the drive has stopped the level sits above the flat signal
+    spacing = 1e-9
+    grid = np.arange(time[0], time[-1] + spacing, spacing)
+    uniform = np.interp(grid, time, signal)
+    width = int(round(1.5 / CARRIER_HZ / spacing)) | 1
+    high = maximum_filter1d(uniform, width, mode="nearest")
+    low = minimum_filter1d(uniform, width, mode="nearest")
+    swing = high - low
+    level = np.where(swing > MIN_SWING * np.max(swing), 0.5 * (high + low), high + 1.0)
+    return np.interp(time, grid, level)
+
+
+def crossings_of(time, signal, level, rising=True):
+    return crossings(time, signal - level, 0.0, rising)
+
+
 def cycle_errors(time, hb, cfix):
-    level = 0.5 * (np.min(hb) + np.max(hb))
-    edges = crossings(time, hb, level, rising=True)
+    level = running_level(time, hb)
+    edges = crossings_of(time, hb, level, rising=True)
     if len(edges) < MIN_CYCLES + 1:
         raise DataError(f"only {max(len(edges) - 1, 0)} half-bridge cycles, at least {MIN_CYCLES} needed")
 
@@ -98,6 +118,10 @@ def cycle_errors(time, hb, cfix):
     period = float(np.median(periods))
     if abs(period * CARRIER_HZ - 1.0) > 0.02:
         raise DataError(f"half-bridge period {period * 1e9:.1f} ns, {1e9 / CARRIER_HZ:.1f} ns expected")
+
+    # Drop a cycle whose edge was lost where the drive amplitude stepped
+    whole = np.abs(periods / period - 1.0) <= 0.02
+    starts, periods = starts[whole], periods[whole]
 
     lag = fundamental_phase(time, hb, starts, periods) - fundamental_phase(time, cfix, starts, periods)
     error = np.degrees(np.angle(np.exp(1j * (lag - np.pi / 2))))

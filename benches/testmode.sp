@@ -92,8 +92,13 @@ foreach k 0 1 2 4 8 16 31
   meas tran bottom_n min v(x1.agc_n) from=$&start to=$&stop
   let duty = pwm_mean / (2 * half)
   let amplitude = (top_p - bottom_p + top_n - bottom_n) / 4
-  echo "duty $k $&duty $&tap $&mid $&amplitude" >> testmode.dat
+  echo "duty $k $&duty $&tap $&mid $&amplitude $&start $&stop" >> testmode.dat
   let start = start + 5u
 end
+
+* write the AGC outputs, which the read-back inverts the duty on
+set wr_singlescale
+set wr_vecnames
+wrdata testmode_wave.dat v(x1.agc_p) v(x1.agc_n) v(x1.vcm)
 .endc
 .end

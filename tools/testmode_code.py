@@ -6,6 +6,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 CODES = (0, 1, 2, 4, 8, 16, 31)
 STEP_DEG = 180.0 / 256.0
 
@@ -34,10 +36,12 @@ def read_records(path):
             key = fields[0]
             if key == "lag" and len(values) == 1:
                 records[key] = values[0]
-            elif key == "duty" and len(values) == 5:
+            elif key == "duty" and len(values) == 7:
                 code = int(values[0])
                 if code != values[0] or code not in CODES:
                     raise DataError(f"line {number} names code {values[0]}, not one of {CODES}")
+                if not values[5] < values[6]:
+                    raise DataError(f"line {number}: the window ends before it starts")
                 records["duty"][code] = values[1:]
             else:
                 raise DataError(f"line {number} is not understood: {line.strip()!r}")
@@ -87,29 +91,69 @@ def code_error(records):
     return code * STEP_DEG - records["lag"]
 
 
-def duty_errors(records):
-    """Threshold error of every code in ladder steps, read back from the switch duty.
+def read_wave(path):
+    """Time, agc_p, agc_n and vcm as the bench writes them with wrdata."""
+    if not os.path.exists(path):
+        raise DataError(f"{path} does not exist")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError:
+            raise DataError(f"{path} holds a line that is not numeric") from None
+    names = ("time", "v(x1.agc_p)", "v(x1.agc_n)", "v(x1.vcm)")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise DataError(f"{path} lacks the columns {' '.join(missing)}")
+    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise DataError(f"{path} holds no complete, finite table")
+    columns = [data[:, header.index(name)] for name in names]
+    if np.any(np.diff(columns[0]) < 0):
+        raise DataError(f"{path} has time running backwards")
+    return columns
 
-    The switch conducts while both AGC outputs are below V_TH, so the duty is
-    (2/pi)*asin(x/A) with x = V_TH - vcm. The measured duty gives x back
-    through the AGC amplitude measured in the same window.
+
+def window_threshold(wave, start, stop, duty):
+    """The threshold above vcm at which the recorded AGC outputs give this duty.
+
+    The switch conducts while both AGC outputs are below V_TH, so the duty is the share of time in
+    which the larger of the two stays below vcm + x. The share is taken on the recorded waveforms,
+    not on a sine of their peak amplitude, because the VGA's distortion makes the two differ.
     """
+    time, agc_p, agc_n, mid = wave
+    if time[0] > start or time[-1] < stop:
+        raise DataError(f"the waveform does not cover {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    inside = (time >= start) & (time <= stop)
+    upper = np.maximum(agc_p, agc_n)[inside] - mid[inside]
+    weight = np.diff(time[inside])
+    level = 0.5 * (upper[1:] + upper[:-1])
+
+    # Invert the share of time below each level
+    order = np.argsort(level)
+    share = np.cumsum(weight[order]) / np.sum(weight)
+    return float(np.interp(duty, share, level[order]))
+
+
+def duty_errors(records, wave):
+    """Threshold error of every code in ladder steps, read back from the switch duty."""
     duty = records["duty"]
     step = (duty[31][1] - duty[0][1]) / 31
     if step <= 0:
         raise DataError(f"the ladder step is {step * 1e3:.3f} mV, so tap 31 is not above tap 0")
     errors = {}
     for code in CODES:
-        fraction, tap, mid, amplitude = duty[code]
+        fraction, tap, mid, amplitude, start, stop = duty[code]
         if amplitude <= 0:
             raise DataError(f"code {code}: AGC amplitude {amplitude} is not positive")
         if not 0 <= fraction <= 1:
             raise DataError(f"code {code}: duty {fraction} is outside 0 to 1")
-        measured = amplitude * math.sin(0.5 * math.pi * fraction)
+        measured = window_threshold(wave, start, stop, fraction)
+        sine = amplitude * math.sin(0.5 * math.pi * fraction)
         expected = tap - mid
         errors[code] = (measured - expected) / step
         log(f"code {code:2d}: duty {100 * fraction:6.2f} %, threshold {1e3 * measured:7.2f} mV "
-            f"against tap {1e3 * expected:7.2f} mV, amplitude {1e3 * amplitude:6.1f} mV")
+            f"against tap {1e3 * expected:7.2f} mV (a sine of the {1e3 * amplitude:5.1f} mV peak "
+            f"would give {1e3 * sine:7.2f} mV)")
     return errors
 
 
@@ -117,10 +161,11 @@ def main():
     parser = argparse.ArgumentParser(description="Test-mode phase code and switch duty")
     parser.add_argument("--file", default="testmode.dat")
     parser.add_argument("--controller", default="testmode_ctl.txt", help="the record of benches/testmode_ctl.sv")
+    parser.add_argument("--wave", default="testmode_wave.dat", help="the AGC outputs written by the bench")
     args = parser.parse_args()
 
     paths = []
-    for path in (args.file, args.controller):
+    for path in (args.file, args.controller, args.wave):
         if "SIGNOFF_DIR" in os.environ and not os.path.isabs(path) and not os.path.exists(path):
             path = os.path.join(os.environ["SIGNOFF_DIR"], path)
         paths.append(path)
@@ -134,7 +179,7 @@ def main():
             log(f"read {paths[0]} and {paths[1]}: TPHASE {records['tphase']:.0f} for a lag of "
                 f"{records['lag']:.2f} deg, TDONE rose at {tdone_us:.3f} us")
         error = code_error(records)
-        steps = duty_errors(records)
+        steps = duty_errors(records, read_wave(paths[2]))
     except DataError as problem:
         print(f"testmode_code: error: {problem}", file=sys.stderr)
         return 1

@@ -32,14 +32,20 @@ Design failures of the bench
 3. ngspice sets trtol to 1 by itself when XSPICE devices are present ('Reducing trtol to 1 for
    xspice A devices'), so a trtol option in this deck has no effect; it runs the KLU solver.
 
+4. The duty read-back missed at codes 16 and 31 (-0.61 and -0.51 step, 2.1 and 1.7 mV low).
+   Cause: the read-back inverted the duty on a sine whose amplitude was the peak of agc_p and
+   agc_n. The VGA compresses its output (about 1% third harmonic at 200 mV), so the peak lies
+   below the fundamental and the waveform crosses a threshold earlier than that sine does, which
+   reads as a threshold that is low, most at mid-range. The same run read on the sine still gives
+   52.15 mV against the 54.23 mV tap at code 16 and 103.32 against 105.03 mV at code 31. Fix: the
+   bench writes agc_p, agc_n and vcm, and tools/testmode_code.py finds the threshold at which the
+   recorded waveforms give the measured duty (53.88 and 104.30 mV there). The comparators and V_TH
+   were not changed.
+
 Results
 -------
 
-``signoff sim signoff/tonus_match.toml testmode --corner typ_1p20V_27C --out build/tm5``:
-TDONE rose at 80.359 us with TPHASE 142, 99.84 degrees for a lag of 100, so code_err_deg is
--0.16 against ±1. The thresholds read back from the duty lie within -0.14 to +0.07 ladder step of
-their taps at codes 0 to 8, but 2.1 mV (-0.61 step) and 1.7 mV (-0.51 step) below them at codes 16
-and 31, against ±0.5 step; that project row stays open. The read-back takes the AGC amplitude from
-the peaks of agc_p and agc_n (151.6 and 152.1 mV there), so a peak above the fundamental, from the
-VGA's distortion, reads as a threshold that is low; that has not been separated from a true
-threshold error yet.
+``signoff sim signoff/tonus_match.toml testmode --corner typ_1p20V_27C --out build/tm/rb1``, on the
+schematic of the cells as committed in 131b56b: TPHASE 142 (99.84 degrees for a lag of 100), so
+code_err_deg is -0.16 against ±1. The thresholds read back from the duty lie within -0.22 to -0.04
+ladder step of their taps at every code, against ±0.5 (testmode_duty).

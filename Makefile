@@ -5,8 +5,12 @@ VDD ?= 1.08
 SAMPLES ?= 30
 TYP := typ_1p20V_27C
 CORNERS := typ_1p20V_27C slow_1p08V_0C fast_1p32V_85C
+# process corner, supply and temperature of every crossing that the locked corners leave out
+CROSSINGS := slow_1p08V_0C:1.08:85 slow_1p08V_0C:1.32:0 slow_1p08V_0C:1.32:85 \
+  fast_1p32V_85C:1.08:0 fast_1p32V_85C:1.08:85 fast_1p32V_85C:1.32:0
+BLOCK_BENCHES := vga vga_cm peak erramp pwm tdac ped_block stability agc
 
-.PHONY: typ corners mc testmode logic agc ped stability restart pwm tdac vga vga_cm peak erramp ped_block pytest test signoff pending clean
+.PHONY: typ corners crossings mc testmode logic agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped_block pytest test signoff pending clean
 
 typ:
 	$(SIM) loop --corner $(TYP)
@@ -17,6 +21,15 @@ corners:
 	    echo "loop at $$corner, xt = $$xt"; \
 	    $(SIM) loop --corner $$corner --at xt=$$xt || exit 1; \
 	  done; \
+	done
+
+# the loop at the nominal reactance and the block benches at each crossing; failures are recorded, not fatal
+crossings:
+	@for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; rest=$${crossing#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  echo "crossing: $$corner at $$vdd V and $$temp C"; \
+	  $(SIM) loop $(BLOCK_BENCHES) --corner $$corner --at vdd=$$vdd --at temp=$$temp --at xt=-308.2 \
+	    --out build/crossings/$$corner-$${vdd}V-$${temp}C || echo "crossing: $$corner at $$vdd V and $$temp C failed"; \
 	done
 
 # mismatch sets of the phase-error detector at the corner whose supply is VDD
@@ -34,7 +47,7 @@ testmode:
 logic:
 	$(SIM) logic --corner $(TYP)
 
-agc ped stability restart pwm tdac vga vga_cm peak erramp ped_block:
+agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped_block:
 	$(SIM) $@ --corner $(TYP)
 
 pytest:

@@ -45,12 +45,22 @@ def signals(before=0.5, after_release=decay(17.0, 5e-6, RELEASE), after_resume=d
     return time, hb, cfix
 
 
-def run(tmp_path, columns, header=("time", "v(hb)", "v(cfix)")):
+CASES = {
+    "strobe": ["--start", str(STROBE), "--end", str(RELEASE), "--stop", str(GAP)],
+    "gap": ["--start", str(GAP), "--end", str(RESUME), "--stop", str(STOP)],
+}
+
+
+def command(case, path):
+    return [sys.executable, str(SCRIPT), case, "--file", str(path)] + CASES[case]
+
+
+def run(tmp_path, columns, case="gap", header=("time", "v(hb)", "v(cfix)")):
     path = tmp_path / "restart.dat"
     with open(path, "w") as handle:
         handle.write(" ".join(header) + "\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.8e")
-    result = subprocess.run([sys.executable, str(SCRIPT), "--file", str(path)], capture_output=True, text=True)
+    result = subprocess.run(command(case, path), capture_output=True, text=True)
     print(result.stdout, result.stderr)
     figures = {}
     for line in result.stdout.splitlines():
@@ -62,27 +72,52 @@ def run(tmp_path, columns, header=("time", "v(hb)", "v(cfix)")):
 
 # Known settling after each event
 
-def test_known_settling_both_events(tmp_path):
-    code, figures, _ = run(tmp_path, signals())
+def test_known_settling_after_strobe(tmp_path):
+    code, figures, _ = run(tmp_path, signals(), case="strobe")
     assert code == 0
-    assert figures["before_strobe_err_deg"] == pytest.approx(0.5, abs=0.1)
-    assert figures["strobe_settle_us"] == pytest.approx(5 * np.log(17 / 3), abs=0.5)
-    assert figures["gap_settle_us"] == pytest.approx(4 * np.log(10), abs=0.5)
+    assert figures["before_err_deg"] == pytest.approx(0.5, abs=0.1)
+    assert figures["settle_us"] == pytest.approx(5 * np.log(17 / 3), abs=0.5)
+
+
+def test_known_settling_after_gap(tmp_path):
+    code, figures, _ = run(tmp_path, signals(before=-1.2, after_release=lambda t: np.full_like(t, -1.2)), case="gap")
+    assert code == 0
+    assert figures["before_err_deg"] == pytest.approx(1.2, abs=0.1)
+    assert figures["settle_us"] == pytest.approx(4 * np.log(10), abs=0.5)
 
 
 def test_sign_of_error_does_not_matter(tmp_path):
-    code, plus, _ = run(tmp_path, signals(after_release=decay(10.0, 3e-6, RELEASE)))
-    code2, minus, _ = run(tmp_path, signals(after_release=decay(-10.0, 3e-6, RELEASE)))
+    code, plus, _ = run(tmp_path, signals(after_release=decay(10.0, 3e-6, RELEASE)), case="strobe")
+    code2, minus, _ = run(tmp_path, signals(after_release=decay(-10.0, 3e-6, RELEASE)), case="strobe")
     assert code == code2 == 0
-    assert plus["strobe_settle_us"] == pytest.approx(minus["strobe_settle_us"], abs=0.05)
-    assert plus["strobe_settle_us"] == pytest.approx(3 * np.log(10 / 3), abs=0.5)
+    assert plus["settle_us"] == pytest.approx(minus["settle_us"], abs=0.05)
+    assert plus["settle_us"] == pytest.approx(3 * np.log(10 / 3), abs=0.5)
 
 
 def test_never_settles_reports_whole_span(tmp_path):
     code, figures, _ = run(tmp_path, signals(after_resume=lambda t: np.full_like(t, 4.0)))
     assert code == 0
-    assert figures["gap_settle_us"] == pytest.approx((STOP - RESUME) * 1e6, abs=0.01)
-    assert figures["gap_settle_us"] > 25
+    assert figures["settle_us"] == pytest.approx((STOP - RESUME) * 1e6, abs=0.01)
+    assert figures["settle_us"] > 25
+
+
+def test_unlocked_before_the_strobe_is_reported(tmp_path):
+    code, figures, _ = run(tmp_path, signals(before=6.0), case="strobe")
+    assert code == 0
+    assert figures["before_err_deg"] == pytest.approx(6.0, abs=0.1)
+
+
+def test_times_out_of_order_fail(tmp_path):
+    path = tmp_path / "restart.dat"
+    time, hb, cfix = signals()
+    with open(path, "w") as handle:
+        handle.write("time v(hb) v(cfix)\n")
+        np.savetxt(handle, np.column_stack((time, hb, cfix)), fmt="%.8e")
+    arguments = [sys.executable, str(SCRIPT), "strobe", "--file", str(path),
+                 "--start", str(RELEASE), "--end", str(STROBE), "--stop", str(GAP)]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "out of order" in result.stderr
 
 
 # Data that must be refused
@@ -116,13 +151,12 @@ def test_garbled_row_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), "--file", str(path)], capture_output=True, text=True)
+    result = subprocess.run(command("gap", path), capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
 
 
 def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--file", str(tmp_path / "absent.dat")],
-                            capture_output=True, text=True)
+    result = subprocess.run(command("strobe", tmp_path / "absent.dat"), capture_output=True, text=True)
     assert result.returncode != 0
     assert "does not exist" in result.stderr

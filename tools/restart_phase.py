@@ -48,46 +48,56 @@ def settle_after(starts, ends, error, event, end, name):
     return settle, tail
 
 
-def measure(table, strobe, release, gap, resume, stop):
+def locked_before(starts, ends, error, event, name):
+    before = within(starts, ends, event - TAIL_S, event)
+    if not np.any(before):
+        raise DataError(f"no driven cycle in the 5 us before the {name}")
+    largest = float(np.max(np.abs(error[before])))
+    log(f"before the {name}: largest error {largest:.3f} deg")
+    return largest
+
+
+def measure_strobe(table, strobe, release, stop):
     time = table["time"]
     if time[-1] < stop - 1e-9:
         raise DataError(f"data ends at {time[-1] * 1e6:.2f} us, before the stop time {stop * 1e6:.2f} us")
-    if not TAIL_S < strobe < release < gap < resume < stop:
-        raise DataError("the strobe, gap and stop times are out of order")
+    if not TAIL_S < strobe < release < stop:
+        raise DataError("the strobe and stop times are out of order")
 
     starts, ends, error = driven_cycles(time, table["v(hb)"], table["v(cfix)"])
     log(f"{len(error)} driven carrier cycles")
+    before = locked_before(starts, ends, error, strobe, "strobe")
+    settle, tail = settle_after(starts, ends, error, release, stop, "strobe release")
+    return before, settle if tail <= BAND_DEG else stop - release
 
-    before = within(starts, ends, strobe - TAIL_S, strobe)
-    if not np.any(before):
-        raise DataError("no driven cycle in the 5 us before the strobe")
-    locked = float(np.max(np.abs(error[before])))
-    log(f"before the strobe: largest error {locked:.3f} deg")
+
+def measure_gap(table, gap, resume, stop):
+    time = table["time"]
+    if time[-1] < stop - 1e-9:
+        raise DataError(f"data ends at {time[-1] * 1e6:.2f} us, before the stop time {stop * 1e6:.2f} us")
+    if not TAIL_S < gap < resume < stop:
+        raise DataError("the gap and stop times are out of order")
+
+    starts, ends, error = driven_cycles(time, table["v(hb)"], table["v(cfix)"])
+    log(f"{len(error)} driven carrier cycles")
+    before = locked_before(starts, ends, error, gap, "drive gap")
 
     # Gap cycles must show no drive at all
     inside = (starts > gap) & (ends < resume)
     if np.any(inside):
         raise DataError("the half-bridge ran during the drive gap")
 
-    strobe_settle, strobe_tail = settle_after(starts, ends, error, release, gap, "strobe release")
-    gap_settle, gap_tail = settle_after(starts, ends, error, resume, stop, "drive resumed")
-    return {
-        "before": locked,
-        "strobe_settle": strobe_settle if strobe_tail <= BAND_DEG else gap - release,
-        "gap_settle": gap_settle if gap_tail <= BAND_DEG else stop - resume,
-        "strobe_tail": strobe_tail,
-        "gap_tail": gap_tail,
-    }
+    settle, tail = settle_after(starts, ends, error, resume, stop, "drive resumed")
+    return before, settle if tail <= BAND_DEG else stop - resume
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Phase error of the tuning loop after a strobe and a drive gap")
+    parser = argparse.ArgumentParser(description="Phase error of the tuning loop after a strobe or a drive gap")
+    parser.add_argument("case", choices=("strobe", "gap"))
     parser.add_argument("--file", default="restart.dat")
-    parser.add_argument("--strobe", type=float, default=60e-6)
-    parser.add_argument("--release", type=float, default=80e-6)
-    parser.add_argument("--gap", type=float, default=110.6e-6)
-    parser.add_argument("--resume", type=float, default=310.6e-6)
-    parser.add_argument("--stop", type=float, default=345e-6)
+    parser.add_argument("--start", type=float, required=True, help="strobe rise or gap start, in seconds")
+    parser.add_argument("--end", type=float, required=True, help="strobe fall or drive resumed, in seconds")
+    parser.add_argument("--stop", type=float, required=True)
     parser.add_argument("--log", default=None, help="ngspice log holding the rusage CPU time")
     args = parser.parse_args()
 
@@ -103,14 +113,16 @@ def main():
         cpu = None if log_path is None else cpu_seconds(log_path)
         table = read_table(path, COLUMNS)
         log(f"read {len(table['time'])} points from {path}")
-        result = measure(table, args.strobe, args.release, args.gap, args.resume, args.stop)
+        if args.case == "strobe":
+            before, settle = measure_strobe(table, args.start, args.end, args.stop)
+        else:
+            before, settle = measure_gap(table, args.start, args.end, args.stop)
     except DataError as error:
         print(f"restart_phase: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"before_strobe_err_deg = {result['before']:.4f}")
-    print(f"strobe_settle_us = {result['strobe_settle'] * 1e6:.3f}")
-    print(f"gap_settle_us = {result['gap_settle'] * 1e6:.3f}")
+    print(f"before_err_deg = {before:.4f}")
+    print(f"settle_us = {settle * 1e6:.3f}")
     if cpu is None:
         log("no ngspice log given, so no CPU time is printed")
     else:

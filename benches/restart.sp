@@ -1,73 +1,0 @@
-* tonus-match restart after a strobe and after a drive gap
-.param vdd=1.2
-.param xt=-308.2
-.param cx={1/(7.853981634e6*abs(xt))}
-.param tdrive=2u
-.param tstrobe=60u
-.param trelease=80u
-.param tgap=110.6u
-.param tresume=310.6u
-.param tstop=345u
-.csparam tstop={tstop}
-
-* supply ramp and bench references
-VDD vdd 0 pwl(0 0 1u {vdd})
-VMIDS vmid_s 0 pwl(0 0 1u {vdd/2})
-RMID vmid_s vmid 10
-IB vdd ibias 10u
-VRST rst_s 0 pwl(0 0 3u 0 3.01u {vdd})
-RRST rst_s rstn 1k
-
-* strobe with TCLK stopped, code 0 puts V_TH at the bottom of its range
-VSTB stb_s 0 pwl(0 0 {tstrobe} 0 {tstrobe+10n} {vdd} {trelease} {vdd} {trelease+10n} 0)
-RSTB stb_s tstrobe 1k
-RC0 tcode0 0 1k
-RC1 tcode1 0 1k
-RC2 tcode2 0 1k
-RC3 tcode3 0 1k
-RC4 tcode4 0 1k
-
-* IP
-.include cells/tonus_match.spice
-X1 vdd 0 ibias sense_p vmid drive_p vmid pwm rstn tstrobe tcode0 tcode1 tcode2 tcode3 tcode4 xorq drvq tonus_match
-CXQ xorq 0 20f
-CDQ drvq 0 20f
-CPWM pwm 0 2p
-
-* half-bridge, held low during the drive gap
-* The gate moves only while the square is low, so no edge is cut short.
-VHBP hbp 0 pulse(0 5 {tdrive} 10n 10n 390n 800n)
-VGATE gate 0 pwl(0 1 {tgap} 1 {tgap+1n} 0 {tresume} 0 {tresume+1n} 1)
-BHB hb_s 0 v=v(hbp)*v(gate)
-RHB hb_s hb 0.04
-LS hb ls 1.35u
-RLS ls cfix 0.265
-CFIX cfix 0 11.465n
-RXT cfix xm 36.65
-CXT xm 0 {cx}
-
-* synchronous switched capacitor, C_Error off
-SAC cfix cs pwm 0 acsw
-CSOFF cfix cs 10p
-CS cs 0 260p
-.model acsw sw vt={vdd/2} vh=0.01 ron=1 roff=1e9
-
-* sense and drive dividers
-CSB cfix sb 10n
-RS1 sb sense_p 100k
-RS2 sense_p vmid 200
-CDB hb db 10n
-RD1 db drive_p 2.2k
-RD2 drive_p vmid 220
-
-.control
-save v(hb) v(cfix)
-tran 2n $&tstop 0 4n
-rusage time
-
-* write only what the measurement reads
-set wr_singlescale
-set wr_vecnames
-wrdata restart.dat v(hb) v(cfix)
-.endc
-.end

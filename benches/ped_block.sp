@@ -7,6 +7,7 @@
 .param strobe=0
 .param voea0={0.5875*vdd}
 .param preset=1
+.param cint=36p
 
 * supply, bias and bench references
 VDD vdd 0 {vdd}
@@ -39,8 +40,9 @@ CXQ xorq 0 20f
 CDQ drvq 0 20f
 
 * start the filters at mid-rail to shorten the runs
-.ic v(x2.pf1)={vdd/2} v(x2.pf2)={vdd/2} v(x2.pp)={vdd/2} v(vsum)={vdd/2} v(x2.oea)={voea0}
+.ic v(x2.pf1)={vdd/2} v(x2.pf2)={vdd/2} v(x2.pq1)={vdd/2} v(x2.pq2)={vdd/2} v(x2.pq3)={vdd/2} v(x2.pp)={vdd/2} v(x2.pf3)={vdd/2} v(vsum)={voea0} v(x2.oea)={voea0}
 .csparam vsup={vdd}
+.csparam cint={cint}
 .control
 let half = vsup/2
 let dpi = 180/pi
@@ -130,7 +132,12 @@ tran 0.5n 7.6u 0 2n
 meas tran pa avg v(x2.pf2) from=3.2u to=7.2u
 meas tran oa1 avg v(x2.oea) from=2.8u to=3.6u
 meas tran oa2 avg v(x2.oea) from=6.8u to=7.6u
+let prop_out = v(vsum) - v(x2.vb)
+meas tran qa avg prop_out from=3.2u to=7.2u
+meas tran fa avg v(x2.pf3) from=3.2u to=7.2u
 set pa_keep = $&pa
+set qa_keep = $&qa
+set fa_keep = $&fa
 let rate_a = (oa2 - oa1)/4u
 set rate_a_keep = $&rate_a
 alterparam lag=92
@@ -139,10 +146,22 @@ tran 0.5n 7.6u 0 2n
 meas tran pb avg v(x2.pf2) from=3.2u to=7.2u
 meas tran ob1 avg v(x2.oea) from=2.8u to=3.6u
 meas tran ob2 avg v(x2.oea) from=6.8u to=7.6u
+meas tran vb1 avg v(x2.vb) from=2.8u to=3.6u
+meas tran vb2 avg v(x2.vb) from=6.8u to=7.6u
+let prop_out = v(vsum) - v(x2.vb)
+meas tran qb avg prop_out from=3.2u to=7.2u
+meas tran fb avg v(x2.pf3) from=3.2u to=7.2u
 let rate_b = (ob2 - ob1)/4u
 let gm_over_c = ($rate_a_keep - rate_b)/($pa_keep - pb)
 let ota_offset_mv = ($pa_keep - $vcm_keep - $rate_a_keep/gm_over_c)*1e3
 print gm_over_c ota_offset_mv
+
+* proportional gain from vsum - vb in the same two runs, the PI zero it makes and the follower gain
+echo "ped_block: proportional path"
+let prop_gain = ($qa_keep - qb)/($fa_keep - fb)
+let follower_gain = (vb2 - vb1)/(ob2 - ob1)
+let zero_tau_us = prop_gain/(follower_gain*gm_over_c)*1e6
+print prop_gain follower_gain zero_tau_us
 
 * clamps: full-scale detector output pushes V_OEA against each end
 echo "ped_block: V_OEA clamps"
@@ -180,7 +199,7 @@ meas tran ho4 find v(x2.oea) at=9u
 let hold_after_us = (t_hold - t_last)*1e6
 let run_rate_mv_per_us = (ho2 - ho1)/1.2e-3
 let hold_rate_mv_per_us = (ho4 - ho3)/3e-3
-let hold_leak_na = hold_rate_mv_per_us*40
+let hold_leak_na = hold_rate_mv_per_us*cint*1e12
 print hold_after_us run_rate_mv_per_us hold_rate_mv_per_us hold_leak_na
 
 * freeze: TSTROBE rises at 2 us
@@ -195,7 +214,7 @@ meas tran fo3 find v(x2.oea) at=2.5u
 meas tran fo4 find v(x2.oea) at=6u
 let free_rate_mv_per_us = (fo2 - fo1)/1.2e-3
 let frozen_rate_mv_per_us = (fo4 - fo3)/3.5e-3
-let freeze_leak_na = frozen_rate_mv_per_us*40
+let freeze_leak_na = frozen_rate_mv_per_us*cint*1e12
 print free_rate_mv_per_us frozen_rate_mv_per_us freeze_leak_na
 .endc
 .end

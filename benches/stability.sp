@@ -66,6 +66,46 @@ CCDQ c_drvq 0 20f
 CCSQ c_sq_s 0 30f
 VCINJ xped.vbf xped.vb dc 0 ac 1
 
+* phase loop of tm_ped through a bench model of the tank
+* The loop is broken at the XOR output xo, which a bench source drives with the detector average
+* vcm - K_D phi. The lag phi follows V_TH by K_C K_T through the tank envelope pole (tau = 7.8 us)
+* and a 0.4 us delay for the detector averaging and the PWM update. K_C is the planned value at the
+* nominal lock point (cos theta = 0.955). The source overrides the XOR driver, and the bench holds
+* the drive-activity timers reset as a running drive does, so the OTA integrates.
+.param kd={vdd/3.14159265}
+.param kct={4/3.14159265*0.955*260e-12/(vdd/8)*2.54e9}
+.param vth0={vdd/2 + 0.35*vdd/8}
+IBD vdd d_ibias 10u
+XBD vdd 0 d_ibias d_pb d_vcm d_vrefa d_vhi d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10
++ d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26
++ d_t27 d_t28 d_t29 d_t30 d_t31 tm_bias
+VDMID d_vmid_s 0 {vdd/2}
+RDMID d_vmid_s d_vmid 10
+VDSO d_sense_p d_vmid 0.05
+RDSN d_vmid d_sense_n 200
+VDDO d_drive_p d_vmid 0.05
+RDDN d_vmid d_drive_n 200
+RDRST vdd d_rstn 1k
+RDSTB d_tstrobe 0 1k
+XPD vdd 0 d_ibias d_pb d_vcm d_vhi d_t31 d_sense_p d_sense_n d_drive_p d_drive_n d_rstn d_tstrobe
++ d_vsum d_sq_s d_xorq d_drvq tm_ped
+XDTH d_vsum 0 cap_cmim w=36.5u l=36.5u
+CDXQ d_xorq 0 20f
+CDDQ d_drvq 0 20f
+CDSQ d_sq_s 0 30f
+VDH1 xpd.h1 0 0
+VDH2 xpd.h2 0 0
+ETANK d_lag_s 0 d_vsum 0 {kct}
+VTH0 d_lag_s d_lag_o {kct*vth0}
+RTANK d_lag_o d_lag 1k
+CTANK d_lag 0 7.8n
+EDLY d_dly_s 0 d_lag 0 2
+RDLY d_dly_s d_dly_i 50
+TDLY d_dly_i 0 d_dly_o 0 z0=50 td=0.4u
+RDLT d_dly_o 0 50
+BDET d_xm 0 v = v(d_vcm) - {kd}*v(d_dly_o)
+VDINJ xpd.xo d_xm dc 0 ac 1
+
 .control
 op
 ac dec 40 10 2g
@@ -100,5 +140,28 @@ meas ac follower_phase_unity find follower_phase at=$&follower_unity_hz
 let phase_margin_deg = 180 + follower_phase_unity
 echo "loop ped_follower"
 print phase_margin_deg
+
+* phase loop at K, then with the loop gain raised 1.6 times after the delay, which keeps the operating point
+let phase_loop = -v(d_xm)/v(xpd.xo)
+let phase_db = db(phase_loop)
+let phase_phase = 180/pi*cph(phase_loop)
+meas ac phase_unity_hz when phase_db=0 fall=1
+meas ac phase_phase_unity find phase_phase at=$&phase_unity_hz
+let phase_margin_deg = 180 + phase_phase_unity
+let ped_k_krad = 2*pi*phase_unity_hz/1e3
+echo "loop ped_phase"
+print phase_margin_deg ped_k_krad
+alter edly gain=3.2
+op
+ac dec 40 10 2g
+let phase_loop = -v(d_xm)/v(xpd.xo)
+let phase_db = db(phase_loop)
+let phase_phase = 180/pi*cph(phase_loop)
+meas ac phase_unity_hz when phase_db=0 fall=1
+meas ac phase_phase_unity find phase_phase at=$&phase_unity_hz
+let phase_margin_1p6k_deg = 180 + phase_phase_unity
+let ped_1p6k_krad = 2*pi*phase_unity_hz/1e3
+echo "loop ped_phase at 1.6 K"
+print phase_margin_1p6k_deg ped_1p6k_krad
 .endc
 .end

@@ -7,6 +7,70 @@ C_Error = 39 pF switched at 16.7 kHz from 60 us. The supply ramps up in 1 us, RS
 3 us and the drive starts at 2 us. tools/loop_phase.py reads only the half-bridge and tank nodes and
 takes the phase error of every carrier cycle from the fundamentals of both.
 
+Gain chain
+----------
+
+The loop gain is L(s) = K·(1 + sτ_z)/(s·(1 + sτ)), times the prefilters and the delay of the
+detector and the window. The integral gain is K = K_D·a·(gm1/C)·K_C·K_T and the zero is
+τ_z = b/(a·gm1/C), with a the V_OEA weight in vsum and b the proportional gain. The tank pole is
+1/τ = 129 krad/s (τ = 7.8 us). The table lists each factor as simulated on the schematic. The model
+takes the same numbers.
+
+============================ ================================ =========== =========== =========== ===============
+Factor                       Bench                            typ         slow        fast        plan
+============================ ================================ =========== =========== =========== ===============
+K_D, xo average (V/rad)      ped_block, lags 60 and 120 deg   0.3815      0.3432      0.4198      VDD/pi
+gm1/C (1/s)                  ped_block, lags 88 and 92 deg    137.7e3     142.9e3     121.3e3     138e3
+a, follower (V/V)            ped_block, same runs             0.938       0.935       (1)         1
+a, sum weight of vb          R_s into the gm2 output          about 0.99  about 0.99  about 0.99  1
+b, gm2·R_s (V/V)             ped_block, same runs             1.064       1.079       1.043       1.07
+K_C at x = 0.1 A (nF/V)      window_ceq                       2.09        2.34        1.89        (4/pi)cosθ·C_S/A
+K_C at x = 0.3 A (nF/V)      window_ceq                       1.99        2.22        1.81        2.11 at 1.2 V
+K_C at x = 0.6 A (nF/V)      window_ceq                       1.64        1.82        1.49        1.77 at 1.2 V
+K_T (rad/nF)                 tank elements, not simulated     2.54        2.54        2.54        2.54
+K_D·K_C·K_T at x = 0.3 A     from the rows above              1.93        1.93        1.93        2.05
+============================ ================================ =========== =========== =========== ===============
+
+(1) Not run. The follower gain was added to ped_block after the fast run, and the typical figure
+is from build/ped_gain/blk5_typ.
+
+Commands, each with ``--corner CORNER``: ``signoff sim signoff/tonus_match.toml ped_block
+--out build/ped_gain/blk4_CORNER`` and ``... window_ceq --out build/ped_gain/kc_CORNER``
+(kc_typ at typical). window_ceq drives tm_pwm with ideal sines at A = VDD/8 and takes C_EQ as the
+fundamental current of the bench AC switch and C_S over ω·V at V_TH = vcm + x·A, then K_C between
+x and x + 0.1 A. Its K_C is 5 to 7% under the plan at every level. About 4% of that is the 10 pF
+off-capacitance of the bench switch, which stays in series with C_S while the switch is open, so
+the slope is (C_S − 9.6 pF) times the planned one. The loop bench has the same switch.
+K_D·K_C does not depend on the supply, as planned (0.760 to 0.761 at the three corners).
+
+The phase loop of the stability bench (doc/notes/ped.rst) closes the transistor-level filter,
+integrator, follower and sum through a bench model with K_D·K_C·K_T = 2.05, the plan at
+cos θ = 0.955, and a 0.4 us delay:
+
+============================ =========== =========== =========== ==========
+Figure                       typ         slow        fast        goal
+============================ =========== =========== =========== ==========
+crossover (krad/s)           289         291         281         ≥ 250
+phase margin (deg)           66.6        63.5        70.9        ≥ 60
+crossover at 1.6 K (krad/s)  454         454         448
+phase margin at 1.6 K (deg)  50.8        46.6        55.1        ≥ 60
+============================ =========== =========== =========== ==========
+
+From ``signoff sim signoff/tonus_match.toml stability --corner CORNER --out
+build/ped_gain/stab4_CORNER``. The crossover is set mostly by b, since the zero lies slightly
+below the tank pole, and it is K_D·K_C·K_T·b/τ within 5%.
+
+With this chain the closed loop at typical (xt = −308.2 ohm) gives a peak error of 1.79, −1.70 and
+1.70 degrees 3 to 4.4 us after the three C_Error steps, 0.18 to 0.35 degree 25 us after them and a
+residual_phase_err_deg of 0.33, against 2.90 and 1.02 before. It locks from power-up in 12.4 us and
+draws 0.647 mW. The run is ``signoff sim signoff/tonus_match.toml loop --corner typ_1p20V_27C --at
+xt=-308.2,-267.8 --out build/ped_gain/loop_typ``, of which the −267.8 ohm point was stopped to keep
+to two simulations, and took 18.4 CPU minutes (1104 s of analysis, shared machine). The peaks and
+the 25 us figures are read from its loop.dat with the cycle phase of tools/loop_phase.py. Its
+switch_step_v is 10.9 V against 5.2 V in the table below, with a window skew of −0.05 degree. The
+run used the tm_vga and loop bench that another change had in the working tree at the time, so that
+figure is not yet traced to either change.
+
 Results
 -------
 

@@ -17,18 +17,27 @@ drive slicer is overdriven and about 1.7 ns faster. A 2 kohm, 1 pF rsil/cmim sec
 pin (XRD1, XCD1, XRD2, XCD2) delays the drive by the same amount. The slicers themselves stay
 identical.
 
-xo feeds two rsil/cmim branches:
+xo feeds two rsil/cmim branches, one for each path of the PI loop filter:
 
 * the integral path, 40 kohm and 10 pF twice (poles near 0.95 and 6.5 Mrad/s), into the OTA;
-* the proportional path, 40 kohm and 20 pF twice, whose far end is vsum. A 5-transistor follower
-  (40 uA) copies V_OEA and drives vsum through 80 kohm, so
-  vsum = vcm + 0.5·(V_OEA − vcm) + 0.5·(filtered xo − vcm).
+* the proportional path, four sections of 10, 20, 40 and 80 kohm with 15, 7.5, 3.7 and 2 pF, into
+  the gate of a second transconductor gm2.
 
-The integrator is a folded-cascode OTA into 40 pF. Its NMOS input pair (w = 20 um, L = 8 um) runs
-in weak inversion at a tail of about 0.35 uA, which sets gm/C near 124e3 rad/s. The PMOS sources
+The integrator is a folded-cascode OTA into 36 pF. Its NMOS input pair (w = 20 um, L = 8 um) runs
+in weak inversion at a tail of about 0.35 uA, which sets gm/C near 138e3 rad/s. The PMOS sources
 carry the same current as the tail from an identical NMOS device, so the fold nodes track the tail
 at every corner. The mirror at the bottom is long (L = 20 um) for a low gm/I, which keeps its share
 of the offset small.
+
+A 5-transistor follower (40 uA) copies V_OEA to vb. gm2 is an NMOS pair at 2 × 5 uA whose sources
+are joined through 80 kohm, with a PMOS mirror load. Its output current flows through R_s = 66.3 kohm
+from vb into vsum, so vsum = V_OEA + gm2·R_s·(pf3 − vcm).
+gm2 is 1/(1/gm + 40 kohm), so the proportional gain gm2·R_s (1.04 to 1.08) moves little with
+the corner. The PI zero sits at gm2·R_s·C/gm1, set on the tank pole (7.8 us) with R_s.
+The loop gain is L(s) = K·(1 + sτ_z)/(s·(1 + sτ)), with K = K_D·(gm1/C)·K_C·K_T near 290 krad/s
+and τ_z = τ. doc/notes/loop.rst lists each factor as measured. A 2 pF capacitor on vsum, with R_s
+and the V_TH load, is the last ripple pole. The offsets of gm2 and of the follower only shift V_OEA,
+since the integrator holds the detector average on vcm.
 
 Two comparators clamp V_OEA to vcm .. vhi. Each drains the fold current on the side that would push
 V_OEA further, through an inverter and a switch, so no clamp device touches V_OEA and the ladder taps
@@ -55,7 +64,7 @@ SENSE_P/N  input     sense, pseudo-differential
 DRIVE_P/N  input     drive, pseudo-differential, through the delay-match RC
 RSTN       input     presets V_OEA and freezes the OTA while low
 TSTROBE    input     freezes the OTA while high
-vsum       output    0.5·V_OEA + 0.5·filtered detector, into tm_tdac
+vsum       output    V_OEA plus the proportional path, into tm_tdac
 sq_s       output    sense slicer square for tm_peak
 XORQ, DRVQ output    XOR and drive slicer copies for the test controller
 ========== ========= =====================================================================
@@ -74,9 +83,12 @@ runs of about 33 CPU seconds each, so pass ``--samples`` and ``-j 2`` while you 
 
 ped_block is a set of short transients. It prints the xo average at lags of 60, 90 and 120 degrees
 (detector gain and detector offset), the slicer delays at 63 and 200 mV, the hysteresis from a slow
-5 mV sine, gm/C from the V_OEA rates at 88 and 92 degrees, the clamp overshoot from full-scale
-detector outputs, the V_OEA rate after a drive stop and after TSTROBE rises, and the supply current
-of tm_ped alone. The filters start at mid-rail through ``.ic`` to keep each run to a few us.
+5 mV sine, gm/C from the V_OEA rates at 88 and 92 degrees, the proportional gain
+(vsum − vb against pf3) and the follower gain from the same two runs, the zero time constant
+prop_gain/(gm/C), the V_TH ripple, the clamp overshoot from full-scale detector outputs, the V_OEA
+rate after a drive stop and after TSTROBE rises, and the supply current of tm_ped alone. The filters
+start at mid-rail through ``.ic`` to keep each run to a few us. The leakage figures divide the V_OEA
+rate by the integrating capacitor (parameter cint), so keep cint equal to XCI.
 
 ped is the servo of the ped_offset row. For the first 5 us the lag is fixed at 90 degrees while the
 prefilter and the OTA leave their start-up transient. Then a behavioural source in the bench shifts
@@ -86,37 +98,63 @@ and drift_deg, the change against the previous two periods (below 0.01 degree in
 SENSE is driven as in the loop bench. vsum is loaded with the tm_tdac loop path and the 2 pF V_TH
 capacitor, not the whole tree, to keep a sample near 33 CPU seconds.
 
-The stability bench breaks the V_OEA follower loop at XRBF, a 23 ohm link between the follower
-output and the gate of its feedback device, and prints its phase_margin_deg beside the other loops
-of the IP. It holds RSTN low, so the preset keeps V_OEA at t31 in the operating point. The OTA has no
-common-mode loop and the clamps are switched, so the follower is the only linear loop of tm_ped.
+The stability bench holds two loops of tm_ped, each on its own copy of the bias. It breaks the
+V_OEA follower loop at XRBF, a 23 ohm link between the follower output and the gate of its feedback
+device, with RSTN low so that the preset keeps V_OEA at t31 in the operating point. It closes the
+phase loop through a bench model of the detector and the tank and breaks it at xo:
+
+============================ ===========================================================
+Element                      Model
+============================ ===========================================================
+xo                           vcm − K_D·phi, K_D = VDD/pi, a bench source that overrides
+                             the XOR driver
+phi                          K_C·K_T·(vsum − vth0)/(1 + s·7.8 us), delayed by 0.4 us
+K_C·K_T                      (4/pi)·0.955·C_S/(VDD/8) times 2.54 rad/nF (5.35 rad/V)
+vth0                         vcm + 0.35·VDD/8, mid-range of V_TH
+timers h1, h2                held at 0 V, as a running drive holds them
+============================ ===========================================================
+
+The 0.4 us delay stands for the averaging of the XOR and the update of the window twice a
+carrier period. The bench prints phase_margin_deg and the crossover ped_k_krad at this gain, then
+raises the gain 1.6 times behind the delay (the operating point stays put) and prints
+phase_margin_1p6k_deg and ped_1p6k_krad. Only phase_margin_deg enters the stability row.
 
 Results
 -------
 
-Block figures, ped_block at each corner (nominal models):
+Block figures, ped_block at each corner (nominal models), from ``signoff sim
+signoff/tonus_match.toml ped_block --corner CORNER --out build/ped_gain/blk4_CORNER``:
 
 ========================================= ========= ========= ========= ==============
 Figure                                    typ       slow      fast      budget
 ========================================= ========= ========= ========= ==============
-detector gain / (VDD/pi)                  0.998     0.997     0.998     1
-detector offset at 90 deg, 200 mV (deg)   0.24      −0.02     0.38
-detector offset at 90 deg, 63 mV (deg)    0.02      −0.44     0.20
-sense slicer delay 200 / 63 mV (ns)       2.62/3.14 3.17/4.08 2.57/3.00
-drive slicer delay, with its RC (ns)      3.30      3.70      3.15
-delay mismatch at 200 mV (ns)             −0.68     −0.53     −0.58     ≤ 0.25
-delay mismatch at 63 mV (ns)              −0.16     0.38      −0.15     ≤ 0.6
-hysteresis (mV)                           0.062     0.050     0.061     ≤ 0.5
-gm/C (1/s)                                124.5e3   129.3e3   109.6e3   124e3
-OTA systematic offset (mV)                1.48      0.88      2.15
-clamp overshoot above vhi (mV)            11.3      7.2       16.0
-clamp undershoot below vcm (mV)           −9.5      −6.6      −12.1
+detector gain / (VDD/pi)                  0.999     0.998     0.999     1
+detector offset at 90 deg, 200 mV (deg)   0.14      −0.17     0.41
+detector offset at 90 deg, 63 mV (deg)    −0.06     −0.60     0.24
+sense slicer delay 200 / 63 mV (ns)       2.61/3.12 3.17/4.08 2.56/2.99
+drive slicer delay, with its RC (ns)      3.30      3.70      3.14
+delay mismatch at 200 mV (ns)             −0.69     −0.53     −0.58     ≤ 0.25
+delay mismatch at 63 mV (ns)              −0.18     0.38      −0.15     ≤ 0.6
+hysteresis (mV)                           0.062     0.050     0.062     ≤ 0.5
+gm/C (1/s)                                137.7e3   142.9e3   121.3e3   138e3
+proportional gain gm2·R_s                 1.064     1.079     1.043     1.07
+follower gain                             0.938     0.935               1
+OTA systematic offset (mV)                1.48      0.86      2.17
+clamp overshoot above vhi (mV)            11.4      7.3       16.0
+clamp undershoot below vcm (mV)           −9.7      −6.7      −12.2
 hold trips after the last edge (us)       1.42      1.55      1.30      2
-V_OEA leakage in hold (nA)                −0.02     0.02      −0.78     ≤ 1 at fast
-V_OEA leakage in freeze (nA)              −0.02     0.03      −0.70     ≤ 1 at fast
-V_TH ripple, peak to peak (mV)            9.4       6.8       11.9      ≤ 2
-tm_ped supply current (uA)                168       143       188       420
+V_OEA leakage in hold (nA)                −0.04     0.01      −0.82     ≤ 1 at fast
+V_OEA leakage in freeze (nA)              −0.01     0.03      −0.70     ≤ 1 at fast
+V_TH ripple, peak to peak (mV)            6.8       4.2       9.6       ≤ 2
+tm_ped supply current (uA)                194       167       216       420
 ========================================= ========= ========= ========= ==============
+
+The follower gain was added to the bench after these runs. The typical figure is from a later
+run of the same cell (build/ped_gain/blk5_typ), and fast was not run.
+
+Before the proportional transconductor, the same bench gave a V_TH ripple of 9.4, 6.8 and 11.9 mV
+and a supply current of 168, 143 and 188 uA. About 22 uA of the increase is the XOR driver charging
+the 10 kohm input of the proportional prefilter, and 10 uA is gm2.
 
 The OTA systematic offset is derived from the two gm/C runs and includes prefilter settling, so
 read it as an estimate. The ped servo reads the offset of the whole chain directly.
@@ -139,10 +177,29 @@ slow, 200 mV, 4 samples  ``--at vsense=0.2 --samples 4``  sigma 0.14,
 The nominal cases were run from a copy of the deck with the nominal model sections, because
 signoff takes no single sample.
 
+The rows above are from the cell before the proportional transconductor. With the present cell,
+two mismatch samples at each corner (``signoff sim signoff/tonus_match.toml ped --corner CORNER
+--samples 2 -j 1 --out build/ped_gain/ped_CORNER``) give:
+
+========== ========================= =========================
+Corner     offset_deg, 63 mV         offset_deg, 200 mV
+========== ========================= =========================
+slow       −0.90, −0.69              −0.37, −0.15
+typ        −0.47, −0.25              −0.17, 0.06
+fast       −0.26, −0.07              0.03, 0.22
+========== ========================= =========================
+
+At slow and 63 mV the offset sits about 0.2 degree lower than before, as the ped_block detector
+offset does (−0.60 against −0.44 degree). The 10 kohm input of the proportional prefilter draws
+more current through the XOR driver, so the mismatch of its pull-up and pull-down resistance
+weighs more. With the old sigma of 0.165 degree, mean − 3 sigma would be near −1.3 degrees
+against −2. The 30-sample row was not rerun.
+
 Follower loop, from a bench copy of its five transistors: DC loop gain 23.4, 24.1 and 22.3 dB,
 unity gain near 200 MHz, phase margin 93.5, 92.7 and 94.7 degrees at typ, slow and fast. The same
-loop in the cell itself, broken at XRBF (``signoff sim ... stability``), gives 93.1, 92.4 and 94.3
-degrees.
+loop in the cell itself, broken at XRBF (``signoff sim ... stability``), gave 93.1, 92.4 and 94.3
+degrees against the old 160 kohm sum load, and gives 84.7, 84.3 and 85.7 degrees with R_s into the
+gm2 output (build/ped_gain/stab4_CORNER).
 
 Open items
 ----------
@@ -151,17 +208,27 @@ Open items
   while the sense delay grows by 0.5 to 0.9 ns from 200 to 63 mV. The RC is set to balance the
   two amplitudes at the slow corner, which binds the ped_offset row. A faster slicer (resistively
   loaded low-gain stages) is the real fix.
-* The V_TH ripple is 7 to 12 mV peak to peak against 2 mV. The proportional branch has poles near
-  0.4 and 2.5 Mrad/s, and more filtering there costs loop phase or capacitance.
-* The follower loop gain of about 15 against the 160 kohm sum load compresses the V_OEA to vsum
-  mapping by about 6%.
+* The V_TH ripple is 4.2 to 9.6 mV peak to peak against 2 mV, and the phase margin at 1.6 K is
+  46.6 to 55.1 degrees against 60. With RC poles alone both cannot be met at K = 2/τ. The
+  proportional gain is twice the old weight of 0.5, so the branch needs twice the attenuation at
+  2.5 MHz, while its phase at a crossover near 450 krad/s must stay under about 20 degrees. A
+  model of equal real poles gives at best about 0.014 of attenuation at that phase, against the
+  0.0025 the old ripple needs. The ripple was held and the margin at 1.6 K given up. A filter whose
+  null does not move with the rsil and cmim corners (a ping-pong sample and hold clocked by the
+  drive slicer, which nulls 2.5 MHz and its harmonics) would remove most of that ripple for about
+  0.2 us of delay.
+* The follower gain is 0.935 at slow, so the integral gain is 6.5% under gm/C and the zero lies at
+  8.1 us instead of 7.8 us. With K_C as measured (doc/notes/loop.rst) the integral gain
+  K_D·a·(gm1/C)·K_C·K_T is about 250, 260 and 220 krad/s at typ, slow and fast, while the crossover
+  stays at 281 to 291 krad/s. An integrating capacitor of 31 pF with R_s raised by the same ratio
+  would bring fast to 250 krad/s and keep the zero on the pole. It was not run.
 * The clamps overshoot by 7 to 16 mV, the comparator offset and its inverter threshold.
 * The hold trips after 1.3 to 1.6 us instead of 2 us.
 * The leakage at fast, 85 C is 0.7 to 0.8 nA, inside 1 nA. Between two versions of the follower
   it scaled with the gate area of the follower input XBU1 (20 um2), so that gate leakage is the
   likely path. A smaller input device cuts it at the cost of follower gain.
-* The cell holds about 103 pF of cmim (prefilter 20, integrator 40, proportional path 40, timers and
-  drive RC 3), against about 70 pF for the whole IP in the area budget.
+* The cell holds about 89 pF of cmim (integral prefilter 20, integrator 36, proportional path 30,
+  timers and drive RC 3), against about 70 pF for the whole IP in the area budget.
 * After a large step the OTA recovers through its 0.15 pF mirror gate at about 0.17 uA, so a
   release from freeze or saturation moves V_OEA by about a millivolt.
 
@@ -214,6 +281,19 @@ Servo drift of 0.16 degree at 12 us
     With the loop closed from the start, the prefilter start-up transient and the release kick
     from the RSTN freeze carried the lag away and it ringed back for over 10 us. The loop now closes
     at 5 us from a sample of V_OEA with kphi = 5, and drift_deg is below 0.01 degree at 18 us.
+
+Integrator gm lost to a shared prefilter
+    A first version fed both paths from one faster prefilter (20 kohm with 10 pF, then 20 kohm with
+    5 pF). The ripple at the OTA input grew to about 190 mV peak to peak, far beyond the linear range
+    of the weak-inversion pair, and gm/C fell from 138e3 to 78e3 (``ped_block`` at typical,
+    build/ped_gain/blk_typ_1). Each path now has its own prefilter.
+
+Proportional gain moved with the corner
+    An undegenerated weak-inversion pair as gm2 gave a gain of 1.03 at typical and 1.23 at slow
+    (build/ped_gain/blk_typ_2 and blk_slow_1p08V_0C), because gm follows 1/UT and R_s follows the
+    rsil corner. At slow the crossover rose to 341 krad/s and the phase margin fell to 58.8
+    degrees (stability, build/ped_gain/stab_slow_1p08V_0C). The pair is now degenerated by
+    80 kohm, and the gain is 1.04 to 1.08 at all three corners.
 
 Block bench figures lost between runs
     ngspice keeps a vector in the plot of its own run, so a figure computed from two runs failed.

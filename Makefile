@@ -50,13 +50,33 @@ logic:
 agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped_block:
 	$(SIM) $@ --corner $(TYP)
 
+# drawn core: the GDS, its DRC and LVS through signoff, and the extracted netlist
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+.PHONY: core-gds lvs pex
+
+core-gds:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tm_ped.py
+
+lvs: core-gds
+	signoff run signoff/tm_ped.toml --only drc,lvs
+
+pex: core-gds
+	signoff extract signoff/tm_ped.toml tm_ped
+
 pytest:
 	python3 -m pytest -q tests
 
 test: pytest signoff
 
-signoff:
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# the models configuration and the drawn core side by side; the core's log follows the main one
+signoff: core-gds
+	@mkdir -p build; status=0; \
+	signoff run signoff/tm_ped.toml > build/tm_ped_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$core || status=$$?; \
+	echo "== signoff run signoff/tm_ped.toml"; cat build/tm_ped_signoff.log; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,0 +1,175 @@
+Layout of the phase-error detector (tm_ped)
+============================================
+
+tm_ped is drawn by layout/tm_ped.py from the kit's PCells (nmos, pmos, rsil, cmim, ptap1, ntap1).
+The script reads every device, its size and its nets from cells/tm_ped.spice, so a size that changes
+in the schematic changes in the layout on the next run. Only the placement is written in the script,
+as a short table of groups (GROUPS) and a list of capacitors (CAPS).
+
+You build and check the layout from the project root::
+
+    make core-gds   # build/gds/tm_ped.gds
+    make lvs        # signoff run signoff/tm_ped.toml --only drc,lvs
+    make pex        # signoff extract signoff/tm_ped.toml tm_ped, writes build/extracted/tm_ped.spice
+
+The script prints each group's position, the number of tracks, the size of the cell, and every
+schematic device that the table does not place yet.
+
+Floorplan
+---------
+
+The cell is one long strip with a routing channel along its middle.
+
+============== ============ ==================================================================
+Region         Height (um)  Contents
+============== ============ ==================================================================
+Lower row      0 to 18.8    NMOS devices, ptap1 ties, the drive RC resistors (18 um legs)
+Channel        20.3 to 32.9 21 horizontal Metal3 tracks at a 0.6 um pitch
+Upper row      34.4 to 86.5 PMOS devices in NWell runs with ntap1 ties, the filter resistors
+                            (50 um legs)
+Capacitor tier 20.3 to 79.2 every cap_cmim, on Metal5 and TopMetal1 over the channel and the
+                            upper row, from x = 105.5 um on
+============== ============ ==================================================================
+
+The groups follow the signal from left to right: sense slicer, drive slicer, complements, XNOR and
+its output drivers, output buffers, timers, filter resistors, drive RC, freeze logic, OTA bias,
+clamps, reset, OTA, proportional path and follower. With the schematic of this writing the cell is
+1472.5 um by 86.5 um, and the filter resistors alone take 658 um of the width.
+
+Every device terminal reaches the channel on a straight vertical stub: Metal2 from the lower row,
+Metal4 from the upper row and from the capacitors. Each net has one Metal3 track segment from its
+leftmost to its rightmost stub, and the tracks are assigned left edge first, so two nets share a
+track only where their segments are at least 1.2 um apart. Because stubs and tracks are on different
+layers, no stub can touch a foreign track, and the wiring is correct by construction.
+
+Every port is labelled on its Metal3 track (30/25 text over a 30/2 pin shape) in the top cell.
+
+Matching
+--------
+
+* The two slicers are identical groups in the same orientation, at a pitch of 31.2 um. Their inner
+  nets (sa1/da1, sa2/da2, sat/dat, sa3/da3) and their inputs (SENSE_P/dpf, SENSE_N/dnf) sit on the
+  same track index, so each pair has the same stubs and the same track height. No capacitor lies over
+  either slicer.
+* The slicer outputs s and d, and the complements sn and dn, cannot share a track, because both run
+  to the XNOR. The shorter track of each pair is lengthened to the longer one.
+* The complements XIS1/XIS2 and XID1/XID2 are side by side in one group, in the same orientation.
+* An entry such as ``XOI1 XOI2 DTABTBATABTBATD`` places one finger of w/ng for each A or B, a
+  dummy for each D (all terminals on the rail) and a tie for each T. The OTA pair XOI1/XOI2 is
+  common-centroid (ABBA ABBA), the sources XOI4/XOI5 are ABBA with each 20 um device split into two
+  10 um fingers, and the follower pairs and the proportional pair XPI1/XPI2 are interleaved the
+  same way. Ties sit in the patterns because the 8 to 20 um long devices would otherwise break the
+  latch-up distance.
+* The mirror XOI8/XOI9 (w = 0.5 um, L = 20 um) is placed as D A B D with ties between, side by
+  side but not interleaved, and so are XPT1/XPT2 and XPI3/XPI4. Splitting a single finger of 0.5
+  to 2 um would change its width in the extracted netlist.
+* The prefilter resistors XRF1/XRF2, the proportional prefilter XRP1 to XRP5, the degeneration
+  XRG1/XRG2 and the sum resistor XRSUM are serpentines of the same leg length and pitch, side by side
+  in one group.
+* Every capacitor has its bottom plate on VSS, so the Metal5 plates over the channel and the upper
+  row face the circuit with VSS.
+
+A capacitor larger than 75 um by 75 um breaks MIM.g, so a cap_cmim taller than 56 um is split into
+equal units side by side under one TopMetal1 plate (XCI into eight, XCF1, XCF2 and XCP1 into
+two or more).
+LVS adds the areas of parallel capacitors, so the split is invisible to it. The tier takes the
+units' width from the schematic value each time the script runs.
+
+Results
+-------
+
+The figures below are from the last layout built for this note, with every device of the
+schematic of that time drawn.
+
+================================ ========================================= ==============================================
+Check                            Result                                    Command
+================================ ========================================= ==============================================
+DRC (kit deck)                   0 errors                                  ``signoff run signoff/tm_ped.toml --only drc``
+LVS                              fails: the schematic holds 13 cparasitic  ``make lvs``
+                                 wire loads (XCw1 to XCw13)
+LVS without the 13 wire loads    match                                     a copy of the schematic without them, in
+                                                                           build/layout/ (not committed)
+Extraction                       match, 6946 fF of wiring                  ``make pex``
+Area                             127,389 um2                               ``make lvs``
+================================ ========================================= ==============================================
+
+The project row of signoff/tm_ped.toml, xorq_offset, reads benches/ped_lock.sp. The bench holds
+tm_ped alone, with kit diode references for nb and pb and bench sources for vcm, vhi and t31, and
+prints the average of XORQ at a 90 degree lag and 200 mV as a phase against half the supply. Each
+figure is from ``signoff sim signoff/tm_ped.toml ped_lock --corner CORNER --out build/layout/RUN``.
+
+=========================== ============ ============ ============ ===================================
+Netlist                     Typical      Slow         Fast         Runs
+=========================== ============ ============ ============ ===================================
+Schematic (``--schematic``) −0.317 deg   −0.169 deg   −0.292 deg   lock_sch_typ, lock_sch_slow,
+                                                                   lock_sch_fast
+Extracted, earlier layout   −0.234 deg                             lock_ext_typ
+=========================== ============ ============ ============ ===================================
+
+The limit is ±2 degrees. The extracted run at typical is from an earlier layout, whose slicers,
+XNOR and output buffers were placed as now but whose filter was smaller. On the last layout the
+same run stopped at signoff's 30 minute time-out (lock_ext_typ2), and the extracted runs at slow and
+fast were not finished (see the open items).
+
+The extracted slicer nets agree within 0.3 fF (sa3 24.8 fF, da3 25.1 fF). s and d carry 45.6 and
+50.0 fF, since d also reaches XHR1, and sn and dn 33.9 and 38.3 fF.
+
+Failures met
+------------
+
+Shorted slicer outputs
+  Cause: s and d were given one track index to match them, but both segments run to the XNOR and
+  overlapped, so LVS saw sn and dn merged. Fix: only pairs whose segments are apart share a track.
+  The script stops when a matched pair overlaps, and s/d and sn/dn are lengthened to equal tracks
+  instead.
+
+Unequal slicer loads
+  Cause: the drive RC sat between the slicers and two capacitors lay over the drive slicer, so s
+  carried 60.9 fF and d 46.1 fF, and da1 2.4 fF more than sa1. Fix: the slicers, complements and
+  XNOR come first, and the capacitor tier starts after the output buffers.
+
+EXTB.b on the serpentines
+  Cause: the rsil PCell takes SegmentSpacing as the leg pitch, and its EXTBlock reaches 0.18 um
+  past each leg. Fix: a pitch of w + 0.7 um.
+
+M1.d, M3.d and M4.d
+  Cause: a 0.29 um square via pad has 0.084 um2, and a track or drop between close stubs was
+  shorter still. Fix: pads of 0.29 by 0.33 um (Metal1) and 0.29 by 0.5 um (Metal2 to Metal4), and
+  tracks at least 0.8 um long.
+
+Off-grid shapes
+  Cause: pin positions were taken from the centres of PCell strips and bounding boxes. Fix: every
+  position is snapped to the 5 nm grid.
+
+LU.a and LU.b
+  Cause: ties only at group ends left the active of the long-L timers and of the interleaved OTA
+  devices more than 20 um from a tie. Fix: extra ties, and a T letter inside the patterns.
+
+MIM.g and TM1.b
+  Cause: 40, 10 and 36 pF capacitors exceed 5625 um2 in one MIM, and the TopMetal1 bridges first
+  drawn between the units left notches narrower than 1.64 um. Fix: units of at most 56 um by 56 um
+  under a single TopMetal1 plate.
+
+Two devices named XRS1
+  Cause: a schematic edit named the sum resistor XRS1, like the reset inverter's NMOS, and the
+  script kept only one of them. Fix: the script renames the second one NAME.2 and says so. The
+  schematic has since named the resistor XRSUM.
+
+Silent stop in KLayout
+  Cause: ``sys.exit`` with a message inside ``klayout -zz -r`` ends the run without printing the
+  message. Fix: the script prints its error to stderr before it exits.
+
+Open items
+----------
+
+* LVS through ``signoff run`` fails until the 13 cparasitic wire loads leave cells/tm_ped.spice.
+* The extracted netlist holds thousands of coupling capacitors under 1 fF between signal nets
+  (3787 now), mostly where stubs cross tracks. They make the LU factors nearly dense. The typical
+  ped_lock run on the earlier layout took 11,128 transient iterations and 833 CPU seconds, against
+  11,530 iterations and 14 s on the schematic. Its deck cut to 0.2 us took 99 s as extracted and
+  2.2 s with the 2886 couplings under 1 fF removed, at the same 872 iterations (build/layout/diag).
+  The loop bench on the extracted core would cost far more CPU than its iteration count suggests.
+* The area is 127,389 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
+  about 59,000 um2 of MIM, and the 26.9 mm of filter rsil sets the width of the rows.
+* The filter group names follow the schematic of this writing. The script skips a table name that
+  is gone and lists every schematic device it does not place, so a renamed device shows up at once.

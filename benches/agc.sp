@@ -1,11 +1,14 @@
 * tonus-match AGC amplitude over the sense range
 .param tseg0=30u tseg=10u
 .param t1={tseg0} t2={tseg0+tseg} t3={tseg0+2*tseg} t4={tseg0+3*tseg} t5={tseg0+4*tseg}
+.param t6={tseg0+5*tseg}
+.csparam tseg={tseg}
 .csparam t1={t1}
 .csparam t2={t2}
 .csparam t3={t3}
 .csparam t4={t4}
 .csparam t5={t5}
+.csparam t6={t6}
 .csparam vsup={vdd}
 
 * supply ramp, bias and bench references
@@ -17,10 +20,10 @@ VRSTN rstn_s 0 pwl(0 0 1u {vdd})
 RRSTN rstn_s rstn 1k
 RSTB tstrobe 0 1k
 
-* sense, stepped down from 200 mV at zero crossings
+* sense, stepped down from 200 mV at zero crossings, then back up to 200 mV in one step
 * The loop starts at 200 mV because vctrl leaves the power-up ramp near the upper rail, where the gain is lowest.
 VENV env 0 pwl(0 0.200 {t1} 0.200 {t1+1n} 0.150 {t2} 0.150 {t2+1n} 0.112 {t3} 0.112 {t3+1n} 0.084
-+ {t4} 0.084 {t4+1n} 0.063 {t5} 0.063)
++ {t4} 0.084 {t4+1n} 0.063 {t5} 0.063 {t5+1n} 0.200 {t6} 0.200)
 BSP sense_s vmid v=v(env)*sin(2*pi*1.25e6*time)
 RSP sense_s sense_p 200
 RSN vmid sense_n 200
@@ -57,13 +60,13 @@ XCw10 vrefa 0 cparasitic c=30f
 
 .control
 save v(agc_p) v(agc_n) v(vcm) v(vctrl) v(pk) v(pkref) i(vdd)
-tran 1n $&t5 0 2n
+tran 1n $&t6 0 2n
 rusage cputime
 
 * measure each step over its last two periods, and the two before them for drift
 let a0 = vsup/8
-compose vsense_list values 200 150 112 84 63
-foreach seg 5 4 3 2 1
+compose vsense_list values 200 150 112 84 63 200
+foreach seg 5 4 3 2 1 6
  let te = t$seg
  let ts = te - 1.6e-6
  let tp = te - 3.2e-6
@@ -82,6 +85,50 @@ foreach seg 5 4 3 2 1
  let vctrl_v = vc
  let vsense_mv = vsense_list[$seg - 1]
  print vsense_mv amplitude_dev_pct drift_pct cm_mv vctrl_v
+end
+
+* take the AGC time constant of each step from the amplitude of every period after it
+* The time constant is where the error to the last period falls to 1/e of the first period's,
+* interpolated on a log scale between periods. A step that never gets there prints tseg.
+let period = 0.8e-6
+let nper = floor(tseg/period)
+let amps = vector(nper)
+let vdiff = v(agc_p) - v(agc_n)
+compose tau_sense values 150 112 84 63 200
+let n = 0
+foreach seg 1 2 3 4 5
+ let tstep = t$seg
+ let m = 0
+ while m < nper
+  let tfrom = tstep + m*period
+  let tto = tfrom + period
+  meas tran dmax max vdiff from=$&tfrom to=$&tto
+  meas tran dmin min vdiff from=$&tfrom to=$&tto
+  let amps[m] = (dmax - dmin)/4
+  let m = m + 1
+ end
+ let afinal = amps[nper - 1]
+ let e0 = abs(amps[0] - afinal)
+ let agc_tau_us = tseg*1e6
+ let m = 1
+ let found = 0
+ while (m < nper - 1) & (found eq 0)
+  let eprev = abs(amps[m - 1] - afinal)
+  let enow = abs(amps[m] - afinal)
+  if enow <= e0/exp(1)
+   let frac = 1
+   if (enow > 0) & (eprev > enow)
+    let frac = ln(eprev*exp(1)/e0)/ln(eprev/enow)
+   end
+   let agc_tau_us = (m - 1 + frac)*period*1e6
+   let found = 1
+  end
+  let m = m + 1
+ end
+ let vsense_mv = tau_sense[n]
+ let step_error_pct = 100*(amps[0] - afinal)/a0
+ print vsense_mv step_error_pct agc_tau_us
+ let n = n + 1
 end
 
 * distortion of agc_p - agc_n at 200 mV, two periods by DFT

@@ -103,7 +103,14 @@ first step lasts 12 us and each later one 6.4 us. The amplitude is half the
 peak-to-peak of agc_p and agc_n over the last two periods of each step, and
 drift_pct compares the peak-to-peak of agc_p in those two periods with the two
 before them, so a value near 0 shows a settled step. The figures are printed in
-the order 63 to 200 mV. Run ``signoff sim signoff/tonus_match.toml agc --corner
+the order 63 to 200 mV, then for a last step from 63 mV back up to 200 mV.
+
+For every step the bench also prints agc_tau_us, the AGC time constant. It takes the
+amplitude of agc_p - agc_n in each period after the step and finds where the error to the
+last period of the segment falls to 1/e of the first period's, interpolated on a log scale. A
+step that never gets there prints the segment length (10 us). step_error_pct is that first
+error, so you can see the size of the step that the figure rests on. The limit is 5 us at
+every level and every corner. Run ``signoff sim signoff/tonus_match.toml agc --corner
 typ_1p20V_27C``, which takes about 4.5 minutes on one thread.
 
 The run at typ_1p20V_27C gave the figures below. It used a tm_vga that was

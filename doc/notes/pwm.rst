@@ -21,6 +21,20 @@ DAC settling up (ns)    525          796          476
 DAC settling down (ns)  479          778          410
 ======================  ===========  ===========  ===========
 
+Window timing
+-------------
+
+You measure the window against the sense with::
+
+    signoff sim signoff/tonus_match.toml window --corner CORNER
+
+The testbench runs the AGC front end without the tank, with 200 mV of sense and V_TH at 0.1,
+0.3, 0.5 and 0.7 of A above vcm. It prints skew_deg for each level, which is the centre of the
+PWM window minus the nearest sense zero crossing averaged over four windows (two periods), in
+degrees, as tools/loop_phase.py takes it against the tank node. Negative is early.
+window_skew_deg is the level with the largest skew. The rising and falling windows differ by
+about 4 ns at typical, from the output offset of tm_vga, so always average whole periods.
+
 Design failures
 ---------------
 
@@ -44,3 +58,12 @@ DAC settling measured on the wrong edge
    The tdac bench looked only for a falling edge, but V_TH rises from vsum to
    tap 22 at typical and fast, so no settling time was found. The bench now
    starts once below the tap range and once above it and prints both times.
+
+Window skew spread over V_TH
+   The loop bench moves the window by 1.3 to 1.8 degrees between the two ends of xt, while the
+   window testbench with a DC threshold gave only 0.62 degree from 0.1 A to 0.7 A at typical
+   (with a reworked tm_vga). The rest is probably the ripple that the proportional path puts on
+   V_TH at twice the carrier. It is odd about the zero crossing, so it moves both window edges
+   the same way, by about 2 x r/A radians at x = A for a ripple of amplitude r. 3 mV gives
+   about 1 degree. It cannot be seen on a DC threshold, so check it on the loop.
+

@@ -185,3 +185,24 @@ ngspice vectors lost between runs
     A vector first made with let after a tran lives in that run's plot and
     disappears at the next tran. The vga testbench declares every scalar before
     its first run.
+
+Gain law flat at both ends of the vctrl range
+    An AC sweep of vctrl at 1.25 MHz shows the law at slow flattening above 0.7 V, where vg
+    reaches VDD. The top of the law there is 2.7 dB against the 2.6 dB that 200 mV needs, so the
+    AGC locks where the slope is near zero and crawls after a step. At fast the 63 mV lock sits
+    1.2 dB under the top gain, where the shunt is in weak inversion and the slope is about
+    15 dB/V. A 16 um shunt gave 18.7 dB of range at slow (vga bench). The THD at 200 mV then
+    rose to 3.8%, because the shunt runs at a lower Vov at the 200 mV lock. That change was
+    reverted.
+
+Second harmonic from the first-stage tails at slow
+    At 1.08 V the source of XM1P reaches 0.91 V at the 200 mV peak, so its tail has about
+    0.17 V and sits at the edge of triode. The tails then move the d1 common mode by 7 mV at the
+    signal frequency, and the shunt mixes that into a 3.4% second harmonic (Fourier of d1 on a
+    copy of the cell). Tails of 32u/2u did not help, because they have the same Vdsat. A 120 um
+    input pair lowers the sources by 60 mV, cuts the d1 ripple to 3.3 mV and the second
+    harmonic to 0.8%, and adds 2 dB of top gain. A replica diode three times wider gave 4.0%
+    THD, no better. The 120 um pair with the 16 um shunt made the closed AGC run away after the
+    first step (agc bench at typical, amplitude +27%, vctrl swinging 170 mV a period), so it is
+    not in the cell. Find that cause before you take the wider pair again.
+

@@ -53,7 +53,7 @@ agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped
 # drawn core: the GDS, its DRC and LVS through signoff, and the extracted netlist
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-.PHONY: core-gds lvs pex
+.PHONY: core-gds lvs pex layout-png
 
 core-gds:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tm_ped.py
@@ -63,6 +63,10 @@ lvs: core-gds
 
 pex: core-gds
 	signoff extract signoff/tm_ped.toml tm_ped
+
+# doc/tm_ped_layout.png is written by this target and committed with its generator
+layout-png: core-gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tm_ped_png.py
 
 pytest:
 	python3 -m pytest -q tests

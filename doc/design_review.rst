@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan by hand calculation. A second reading of the plan added three cases (11 to 13). The table gives each failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item is on the open list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan by hand calculation. A second reading of the plan added three cases (11 to 13), and a review of the closed loop with measurements of it added cases 14 to 19. The table gives each failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item is on the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 1
      - A C_Error step enters ahead of the tank's 7.8 us envelope pole, so a pure integrator decays no faster than e^(-t/15.6 us) and leaves 2.5 to 3 degrees at 25 us.
      - blocks residual_phase, settling
-     - PI loop filter: the proportional path (0.5 V/V into vsum) puts the zero on the tank pole; K about 120 krad/s.
+     - PI loop filter with its zero on the tank pole; K first about 120 krad/s, now about 280 krad/s (case 14).
      - loop bench rows residual_phase, settling, function
    * - 2
      - C_S·x/A is the charge-swing ratio, not the fundamental that tunes the tank; over 0 to A it is 5.3% off a line.
@@ -46,17 +46,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With RSTN released before the half-bridge starts, or a long drive pause, V_OEA winds up to a rail and recovers in 215 to 415 us.
      - blocks function after a late drive
      - V_OEA clamped to the V_TH range; a self-timed hold after 2 us without drive edges.
-     - restart bench, project row restart_gap (200 us drive gap); the row with RSTN released 200 us ahead of the drive is not built yet and is listed as pending
+     - restart_gap bench and project row (200 us drive gap); the row with RSTN released 200 us ahead of the drive is not built yet and is listed as pending
    * - 8
      - Leaving test mode with TCLK stopped left FREEZE set; a synchronous reset left it unknown with TCLK never started.
      - blocks function after test
      - FREEZE and the V_TH mux select come straight from the TSTROBE pin in the analog; every flop of the controller has an asynchronous reset.
-     - logic bench cases with TCLK stopped; restart bench, project row restart_strobe (strobe released with TCLK stopped)
+     - logic bench cases with TCLK stopped; restart_strobe bench and project row (strobe released with TCLK stopped)
    * - 9
      - At the fast corner switch leakage into V_OEA (1 to 20 nA) moves the phase by up to 1.9 degrees and droops a held V_OEA.
      - can fail residual_phase at fast
      - Freeze by steering the OTA current, guarded switches, leakage at most 1 nA.
-     - residual_phase at fast; the hold droop row is not built yet and is listed as pending
+     - residual_phase at fast; project row hold_droop (ped_block freeze_leak_na within ±1 nA at every corner: -0.01, +0.03 and -0.70 nA at typical, slow and fast on the schematic)
    * - 10
      - Mid-rail transmission gates barely conduct at slow, 1.08 V, 0 C, and comparator kickback disturbs V_TH.
      - degrades margin
@@ -77,3 +77,33 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - wrong duties in production test
      - The testmode bench measures the PWM duty at codes 0, 1, 2, 4, 8, 16 and 31 against the duty of each ladder tap.
      - testmode bench figure duty_err_lsb, project row testmode_duty
+   * - 14
+     - The closed loop had K near the tank pole: after each C_Error step the error peaked at 2.9 to 3.2 degrees and was still 0.9 to 1.5 degrees 25 us later, so the stretch row missed and settling passed by 0.1 degree.
+     - degrades margin, misses the stretch row
+     - K about 280 krad/s with the zero kept on the tank pole, through a proportional path with its own degenerated transconductor (gain 1.04 to 1.08) and prefilter.
+     - loop bench at nine corner and spread points (table in the README); stability bench loop ped_phase. The margin at 1.6 K (46.6 to 55.1 degrees against 60) is listed as pending
+   * - 15
+     - A resistive sum with weights adding to 1 cannot give the 0.9 to 1.2 V/V that the zero on the pole needs at that K.
+     - blocks case 14
+     - The second transconductor of case 14; vsum = V_OEA + gm2·R_s·(filtered xo - vcm).
+     - ped_block figures prop_gain, follower_gain and zero_tau_us at every corner
+   * - 16
+     - A crossing of the specified ranges outside the locked corners held a 10 degree error with V_OEA on its lower clamp.
+     - can fail function inside the specified range
+     - make crossings runs the loop and the block benches at the six crossings; a crossing that fails keeps a row with at set to its supply and temperature.
+     - doc/crossings.rst
+   * - 17
+     - Agreement on the locked error cannot tell a model with half the loop gain from a right one.
+     - weakens model_agreement
+     - Project rows on the difference of the step's peak and settling time.
+     - agreement bench, not built yet (listed as pending)
+   * - 18
+     - ceq_linearity from the analytic law measures no circuit.
+     - weakens ceq_linearity
+     - The model's window is the C_EQ table measured on the transistors (window_ceq bench gives K_C at three levels now).
+     - model bench, not built yet (listed as pending)
+   * - 19
+     - The logic bench tolerated a one-cycle slip of the counting window.
+     - a logic fault could pass
+     - Check TDONE's exact cycle and an exact count for a known XORQ pattern.
+     - not done yet in this bench

@@ -95,13 +95,16 @@ fast_1p32V_85C -267.8     1      14.8     1.45       12.2      0.738     +0.97  
 Restart
 -------
 
-The restart bench (benches/restart.sp, tools/restart_phase.py) runs the same tank at the
-typical corner for 345 us. TSTROBE is high from 60 to 80 us with TCODE at 0 and TCLK stopped, and
-the half-bridge stops from 110.6 to 310.6 us. The loop must be back within 3 degrees 25 us after
-the strobe falls and after the drive resumes.
+Two benches run the same tank (benches/tank.inc) at the typical corner, and tools/restart_phase.py
+judges them. In benches/restart_strobe.sp TSTROBE is high from 60 to 80 us with TCODE at 0 and TCLK
+stopped, and the record ends at 110 us. In benches/restart_gap.sp the half-bridge stops from 50.6
+to 250.6 us and the record ends at 285 us. The loop must be back within 3 degrees 25 us after the
+strobe falls and after the drive resumes. Both keep the default charge tolerance: with the loop
+bench's 2e-13 C the strobe case stopped at 28.2 us on 'timestep too small' at node ibias.
 
-``signoff sim signoff/tonus_match.toml restart --corner typ_1p20V_27C`` at reltol=1e-4 and gear
-gives 0.03 degree before the strobe, and settling times of 5.4 us after the strobe and 14.9 us
-after the drive gap, in 36 CPU minutes. A run of the same deck at ngspice's default tolerance with
-trap gave 5.5 and 34.4 us, so the restart figures depend on the tolerance much more than the loop
-bench's phase error does.
+On the cells of 131b56b, ``signoff sim signoff/tonus_match.toml restart_strobe --corner
+typ_1p20V_27C`` gives 0.04 degree before the strobe and 5.4 us after it (21.5 CPU minutes), and
+``restart_gap`` gives 0.28 degree before the gap and 15.3 us after it (25.1 CPU minutes). The two
+cases once shared one 345 us record (5.4 and 14.9 us, 36 CPU minutes). A run of that deck at
+ngspice's default tolerance with trap gave 5.5 and 34.4 us, so the restart figures depend on the
+tolerance much more than the loop bench's phase error does.

@@ -47,49 +47,57 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 
 ## Results
 
-The figures below are from the schematic (transistor-level cells with estimated wire loads, no
-extracted layout). Each names the command that made it. The loop figures are from the committed
-cells and benches, in a clean-clone CI run of 235cd53 (`signoff run`, all three corners), and at
-typical also from `signoff sim ... loop --corner typ_1p20V_27C --out build/typ7`, which gave the
-same figures; the testmode figures are from the committed cells too. Ped, stability and the restart
-rows are from the cells before tm_tdac's tree became NMOS passes, a tree that idles outside test
-mode. The agc bench holds no tm_tdac.
+Every figure below is from the schematic (transistor-level cells with estimated wire loads), not
+from the extracted layout, and names the command that made it. The loop, agc and window figures are
+from the cells of b0233d4 (the cells of this release), one `signoff sim` run a corner and reactance
+point; the testmode and restart figures are from the cells before the proportional path of tm_ped
+was added (131b56b); stability and hold_droop are from the runs named in doc/notes/ped.rst, on the
+cells of b0233d4.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
-| function_typ: loop locks and holds every C_Error step | 1 | 1 | | | `signoff sim ... loop --corner CORNER` |
+| function_typ: loop locks and holds every C_Error step | 1 | 1 | | | `signoff sim ... loop --corner CORNER --at xt=XT` |
 | function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 | 1, 1 | 1, 1 | same |
-| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 1.07 | 0.96 | 1.34 | same |
-| residual_phase_stretch | ≤ 1 degree (stretch) | 1.07 | 0.96 | 1.34 | same |
+| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 0.32 | 0.46 | 0.66 | same |
+| residual_phase_stretch | ≤ 1 degree (stretch) | 0.32 | 0.46 | 0.66 | same |
+| residual at xt = −346.5 and −267.8 (not a row) | | 0.33, 0.34 | 0.48, 0.45 | 0.69, 1.23 | same |
 | settling to 3 degrees after a C_Error step | ≤ 25 us | 0 | 0 | 0 | same |
-| power | ≤ 1.6 mW | 0.616 | 0.488 | 0.745 | same |
-| agc_amplitude, 63 to 200 mV | ±5% | −3.0 to +0.9 | −15.4 to −2.2 | −4.2 to −0.4 | `signoff sim ... agc --corner CORNER` |
-| ped_offset, mean ± 3σ of 30 samples | ±2 degrees | | −1.03 to −0.17 (63 mV), −0.51 to +0.37 (200 mV) | | `signoff sim ... ped --corner slow_1p08V_0C` |
-| stability, least phase margin | ≥ 45 degrees | 66.8 | 68.0 | 65.3 | `signoff sim ... stability --corner CORNER` |
+| power | ≤ 1.6 mW | 0.647 | 0.512 | 0.781 | same |
+| window_skew (project row), at −346.5, −308.2, −267.8 | ±1 degree | +0.87, +0.51, +0.69 | −0.08, −0.10, +0.09 | +1.64, +1.23, +1.45 | same |
+| switch_step (project row), same points | ≤ 3 V | 2.00, 1.55, 1.47 | 3.26, 3.41, 1.97 | 4.71, 3.51, 3.87 | same |
+| agc_amplitude, 200 down to 63 mV | ±5% | −3.0 to +0.9 | −15.3 to −2.2 | −4.1 to −0.4 | `signoff sim ... agc --corner CORNER` |
+| agc_amplitude, 10 us after 63 back to 200 mV | ±5% | +11.5 | +13.6 | +15.6 | same |
+| ped_offset, mean ± 3σ of 30 samples | ±2 degrees | | −1.03 to −0.17 (63 mV), −0.51 to +0.37 (200 mV), before the proportional path | | `signoff sim ... ped --corner slow_1p08V_0C` |
+| stability, least phase margin | ≥ 45 degrees | 66.6 | 63.5 | 70.9 | `signoff sim ... stability --corner CORNER` |
+| hold_droop (project row), frozen V_OEA leakage | ±1 nA | −0.01 | +0.03 | −0.70 | `signoff sim ... ped_block --corner CORNER` |
 | testmode_code, 100 degree lag | ±1 degree | −0.16 (TPHASE 142) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
-| testmode_duty (project row), threshold from the duty | ±0.5 step | −0.61 to +0.07 (codes 16 and 31 outside) | | | same |
-| restart_strobe (project row) | ≤ 25 us | 5.4 | | | `signoff sim ... restart --corner typ_1p20V_27C` |
-| restart_gap (project row) | ≤ 25 us | 14.9 | | | same |
+| testmode_duty (project row), threshold from the duty | ±0.5 step | −0.22 to −0.04 | | | same |
+| restart_strobe (project row) | ≤ 25 us | 5.4 | | | `signoff sim ... restart_strobe --corner typ_1p20V_27C` |
+| restart_gap (project row) | ≤ 25 us | 15.3 | | | `signoff sim ... restart_gap --corner typ_1p20V_27C` |
 
-The loop locks from power-up in 24.4 us at typical (xt = −308.2 ohm) and 32.4 us at slow. One loop run
-takes 665,386 Newton iterations at typical and misses its budget of 15 CPU minutes; what it cost, and
-how much the machine's speed moves that, is in doc/runtime.rst. At slow the
-agc bench's 150 mV step has not settled at the end of its 10 us segment (the amplitude still moved
-3.2% between its last two periods and the two before), so the −15.4% there is not a steady-state
-figure yet.
-The testmode bench runs the controller in Icarus through d_cosim, with TCLK from a digital source
-and TPHASE recorded inside the co-simulation (doc/notes/testmode.rst); TDONE rises at 80.36 us.
-The rows not listed here (the model, its agreement with the transistors, the logic flow) are not built
-yet and stand in signoff/pending.
+With the proportional path of its own, the loop gain is near 280 krad/s, twice the tank's envelope
+pole. At xt = −308.2 ohm the error after a C_Error step peaks at 1.75 to 1.95 degrees at typical,
+1.67 to 2.13 at slow and 1.44 to 2.18 at fast, against 2.9 before, and is 0.03 to 0.68 degree 25 us
+after the step (cycle errors of tools/loop_phase.py read from the same loop runs). The loop locks from power-up in 12.4 us at typical and 18.8 us at slow (xt = −308.2 ohm).
+A loop run takes 16 to 20.5 CPU minutes here, nine runs side by side; its budget is counted in
+Newton iterations (doc/runtime.rst). The window now opens late at fast and the switch closes on up
+to 4.7 V there, so the window and switch-step rows stand in the open list. The AGC has not settled
+10 us after the sense steps back up to 200 mV at any corner, which agc_amplitude now shows.
+
+The drawn core, tm_ped, is 1472.5 by 86.5 um (127,389 um2, `signoff run signoff/tm_ped.toml`), DRC
+clean, with its picture in doc/tm_ped_layout.png. Its extracted netlist is not yet simulated in the
+loop, and its LVS waits for the schematic to drop its estimated wire loads (doc/notes/layout.rst,
+signoff/pending). The rows not listed here (the model, its agreement with the transistors, the
+logic flow) are not built yet and stand in signoff/pending.
 
 ## Use
 
     make typ      # the whole loop on transistors at 1.2 V, 27 C
     make test     # the measurement tests, then signoff run, then the open list
 
-`make corners` runs the loop at the three corners and both ends of the reactance spread, `make mc VDD=1.08` the detector's mismatch samples, and `make testmode`, `make agc`, `make ped`, `make stability` and `make restart` one bench each at the typical corner.
+`make corners` runs the loop at the three corners and both ends of the reactance spread, `make crossings` the loop and the block benches at the six crossings of the supply and temperature ranges that the corners leave out (doc/crossings.rst), `make mc VDD=1.08` the detector's mismatch samples, and `make testmode`, `make agc`, `make ped`, `make stability`, `make restart_strobe` and `make restart_gap` one bench each at the typical corner. `make core-gds` draws tm_ped into build/gds/tm_ped.gds, `make lvs` and `make pex` check and extract it through signoff, and `make layout-png` redraws doc/tm_ped_layout.png.
 
-The project is judged by `signoff`, its sign-off command, with ngspice, Icarus Verilog and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/tonus_match.toml` runs every bench at its corners and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. Everything not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
+The project is judged by `signoff`, its sign-off command, with ngspice, Icarus Verilog, KLayout and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/tonus_match.toml` runs every bench at its corners and holds each figure to its limit, and `signoff run signoff/tm_ped.toml` holds the drawn core to DRC, LVS and its own row; `make signoff` runs both. Only a last line of SIGNOFF PASS is signed off. Everything not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
 CI (`.ci/run`) installs what it uses, then runs `make test`.
 
@@ -98,3 +106,5 @@ CI (`.ci/run`) installs what it uses, then runs `make test`.
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them
 - doc/notes/: design notes of each block, with the design failures met and their fixes
 - doc/runtime.rst: the CPU time of the loop bench at each corner
+- doc/crossings.rst: the loop at the crossings of the supply and temperature ranges
+- doc/notes/layout.rst and doc/tm_ped_layout.png: the drawn phase-error detector

@@ -107,12 +107,16 @@ def test_unlocked_before_the_strobe_is_reported(tmp_path):
     assert figures["before_err_deg"] == pytest.approx(6.0, abs=0.1)
 
 
-def test_times_out_of_order_fail(tmp_path):
-    path = tmp_path / "restart.dat"
+def write_record(path):
     time, hb, cfix = signals()
     with open(path, "w") as handle:
         handle.write("time v(hb) v(cfix)\n")
         np.savetxt(handle, np.column_stack((time, hb, cfix)), fmt="%.8e")
+    return path
+
+
+def test_times_out_of_order_fail(tmp_path):
+    path = write_record(tmp_path / "restart.dat")
     arguments = [sys.executable, str(SCRIPT), "strobe", "--file", str(path),
                  "--start", str(RELEASE), "--end", str(STROBE), "--stop", str(GAP)]
     result = subprocess.run(arguments, capture_output=True, text=True)
@@ -143,11 +147,7 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_garbled_row_fails(tmp_path):
-    path = tmp_path / "restart.dat"
-    time, hb, cfix = signals()
-    with open(path, "w") as handle:
-        handle.write("time v(hb) v(cfix)\n")
-        np.savetxt(handle, np.column_stack((time, hb, cfix)), fmt="%.8e")
+    path = write_record(tmp_path / "restart.dat")
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")

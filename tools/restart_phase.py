@@ -57,38 +57,29 @@ def locked_before(starts, ends, error, event, name):
     return largest
 
 
-def measure_strobe(table, strobe, release, stop):
+def measure(table, case, start, end, stop):
+    """Error before the event that starts at start, and settling after it ends at end.
+
+    The event is the strobe (case "strobe") or the drive gap (case "gap").
+    """
+    name = {"strobe": "strobe", "gap": "drive gap"}[case]
     time = table["time"]
     if time[-1] < stop - 1e-9:
         raise DataError(f"data ends at {time[-1] * 1e6:.2f} us, before the stop time {stop * 1e6:.2f} us")
-    if not TAIL_S < strobe < release < stop:
-        raise DataError("the strobe and stop times are out of order")
+    if not TAIL_S < start < end < stop:
+        raise DataError(f"the {name} and stop times are out of order")
 
     starts, ends, error = driven_cycles(time, table["v(hb)"], table["v(cfix)"])
     log(f"{len(error)} driven carrier cycles")
-    before = locked_before(starts, ends, error, strobe, "strobe")
-    settle, tail = settle_after(starts, ends, error, release, stop, "strobe release")
-    return before, settle if tail <= BAND_DEG else stop - release
-
-
-def measure_gap(table, gap, resume, stop):
-    time = table["time"]
-    if time[-1] < stop - 1e-9:
-        raise DataError(f"data ends at {time[-1] * 1e6:.2f} us, before the stop time {stop * 1e6:.2f} us")
-    if not TAIL_S < gap < resume < stop:
-        raise DataError("the gap and stop times are out of order")
-
-    starts, ends, error = driven_cycles(time, table["v(hb)"], table["v(cfix)"])
-    log(f"{len(error)} driven carrier cycles")
-    before = locked_before(starts, ends, error, gap, "drive gap")
+    before = locked_before(starts, ends, error, start, name)
 
     # Gap cycles must show no drive at all
-    inside = (starts > gap) & (ends < resume)
-    if np.any(inside):
+    if case == "gap" and np.any((starts > start) & (ends < end)):
         raise DataError("the half-bridge ran during the drive gap")
 
-    settle, tail = settle_after(starts, ends, error, resume, stop, "drive resumed")
-    return before, settle if tail <= BAND_DEG else stop - resume
+    after = {"strobe": "strobe release", "gap": "drive resumed"}[case]
+    settle, tail = settle_after(starts, ends, error, end, stop, after)
+    return before, settle if tail <= BAND_DEG else stop - end
 
 
 def main():
@@ -113,10 +104,7 @@ def main():
         cpu = None if log_path is None else cpu_seconds(log_path)
         table = read_table(path, COLUMNS)
         log(f"read {len(table['time'])} points from {path}")
-        if args.case == "strobe":
-            before, settle = measure_strobe(table, args.start, args.end, args.stop)
-        else:
-            before, settle = measure_gap(table, args.start, args.end, args.stop)
+        before, settle = measure(table, args.case, args.start, args.end, args.stop)
     except DataError as error:
         print(f"restart_phase: error: {error}", file=sys.stderr)
         return 1

@@ -217,3 +217,12 @@ the reference: about 200 from the 4 ns floor, 36 at each drive edge, 49 to 54 at
 opening, where the bench switch closes on about 5 V and discharges through its 1 ohm in half a
 nanosecond, 43 to 54 at each sense zero crossing and 36 at each window end. The window openings,
 set by the bench switch, are now the largest cluster.
+
+Whole CI run
+------------
+
+A clean-clone ``.ci/run`` of 0747339 (HOME empty) took 83 minutes of wall time and 424 CPU minutes
+(user and system time of all its processes). For its first 45 minutes six loop runs of the crossings
+and other runs shared the 8 cores with it, so both figures are high. The loop runs inside it cost
+about 28 CPU minutes each against 16 to 20.5 when nine ran side by side alone, and the longest
+single runs were the loop at fast and the two restart benches.

@@ -41,9 +41,20 @@ same command: fast at 1.08 V and 85 C locked with a residual of 1.42 degrees (wi
 3.95 V), and slow at 1.32 V and 0 C stopped at 13.0 us on 'timestep too small' at node vmid. The
 second ran through on the cells of b0233d4.
 
+Block benches
+-------------
+
+``signoff sim signoff/tonus_match.toml ped_block stability pwm tdac vga --corner CORNER --at
+vdd=V --at temp=T`` on the same cells ran through at the three slow crossings, and ped_block also
+at fast, 1.08 V and 0 C, before the session ended. Stability holds (least margin 62.6 to 65.9
+degrees), and the slicer hysteresis is 0.06 to 0.07 mV where it was measured. At slow, 1.08 V and
+85 C the hysteresis measure finds no slicer crossing at all: the 5 mV, 250 kHz sine of the bench
+does not move the sense slicer's output through the half supply there, so the hysteresis, and the
+slicer offset that goes with it, are not known at that crossing. Its cause (a slicer offset above
+5 mV or too little slicer gain there) has not been found yet.
+
 Not run
 -------
 
-The block benches of ``make crossings`` (vga, vga_cm, peak, erramp, pwm, tdac, ped_block,
-stability and agc) have not been run at the crossings yet, so the hysteresis measure of ped_block
-there is not known.
+The vga_cm, peak, erramp and agc benches at every crossing, and the remaining benches at the other
+two fast crossings.

@@ -103,13 +103,9 @@ def running_level(time, signal):
     return np.interp(time, grid, level)
 
 
-def crossings_of(time, signal, level, rising=True):
-    return crossings(time, signal - level, 0.0, rising)
-
-
 def cycle_errors(time, hb, cfix):
     level = running_level(time, hb)
-    edges = crossings_of(time, hb, level, rising=True)
+    edges = crossings(time, hb - level, 0.0, rising=True)
     if len(edges) < MIN_CYCLES + 1:
         raise DataError(f"only {max(len(edges) - 1, 0)} half-bridge cycles, at least {MIN_CYCLES} needed")
 

@@ -8,12 +8,12 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from loop_phase import DataError, read_table  # noqa: E402
+
 CODES = (0, 1, 2, 4, 8, 16, 31)
 STEP_DEG = 180.0 / 256.0
-
-
-class DataError(Exception):
-    pass
+WAVE_COLUMNS = ("time", "v(x1.agc_p)", "v(x1.agc_n)", "v(x1.vcm)")
 
 
 def log(message):
@@ -93,24 +93,8 @@ def code_error(records):
 
 def read_wave(path):
     """Time, agc_p, agc_n and vcm as the bench writes them with wrdata."""
-    if not os.path.exists(path):
-        raise DataError(f"{path} does not exist")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError:
-            raise DataError(f"{path} holds a line that is not numeric") from None
-    names = ("time", "v(x1.agc_p)", "v(x1.agc_n)", "v(x1.vcm)")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise DataError(f"{path} lacks the columns {' '.join(missing)}")
-    if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise DataError(f"{path} holds no complete, finite table")
-    columns = [data[:, header.index(name)] for name in names]
-    if np.any(np.diff(columns[0]) < 0):
-        raise DataError(f"{path} has time running backwards")
-    return columns
+    table = read_table(path, WAVE_COLUMNS)
+    return [table[name] for name in WAVE_COLUMNS]
 
 
 def window_threshold(wave, start, stop, duty):

@@ -11,7 +11,8 @@ RAP ap agc_p 1k
 RAN an agc_n 1k
 VTH vths 0 {vdd/2 + xa*vdd/8}
 RTH vths vth 10k
-X2 vdd 0 ibias pb agc_p agc_n vth pwm tm_pwm
+VPWM vdd vdd_pwm 0
+X2 vdd_pwm 0 ibias pb agc_p agc_n vth pwm tm_pwm
 CL pwm 0 2p
 .csparam xa={xa}
 .csparam vsup={vdd}
@@ -22,12 +23,40 @@ let duty_pct = 100*duty/vsup
 let expect_pct = 100*2/pi*atan(xa/sqrt(1-xa*xa))
 let duty_err_pct = duty_pct - expect_pct
 let vhalf = vsup/2
+let vcross = vsup/2 + xa*vsup/8
+
+* window centre against the zero crossing of ap
 meas tran tup when v(pwm)=$&vhalf rise=1 from=4u
 meas tran tdn when v(pwm)=$&vhalf fall=1 from=$&tup
 meas tran tzc when v(ap)=$&vhalf cross=1 from=$&tup
-let skew_ns = ((tup+tdn)/2 - tzc)*1e9
-meas tran iavg avg i(vdd) from=4u to=8u
-let idd_ua = -iavg*1e6
-print duty_pct expect_pct duty_err_pct skew_ns idd_ua
+let lag_ns = ((tup+tdn)/2 - tzc)*1e9
+
+* take each edge against the input crossing that makes it
+* Comparator A opens the first window and closes the second, comparator B the reverse.
+meas tran tpf when v(ap)=$&vcross fall=1 from=4u
+meas tran tnr when v(an)=$&vcross rise=1 from=$&tpf
+meas tran tnf when v(an)=$&vcross fall=1 from=$&tnr
+meas tran tpr when v(ap)=$&vcross rise=1 from=$&tnf
+meas tran wo1 when v(pwm)=$&vhalf rise=1 from=$&tpf
+meas tran wc1 when v(pwm)=$&vhalf fall=1 from=$&tnr
+meas tran wo2 when v(pwm)=$&vhalf rise=1 from=$&tnf
+meas tran wc2 when v(pwm)=$&vhalf fall=1 from=$&tpr
+let open_a_ns = (wo1 - tpf)*1e9
+let close_b_ns = (wc1 - tnr)*1e9
+let open_b_ns = (wo2 - tnf)*1e9
+let close_a_ns = (wc2 - tpr)*1e9
+let delays = vector(4)
+let delays[0] = open_a_ns
+let delays[1] = open_b_ns
+let delays[2] = close_a_ns
+let delays[3] = close_b_ns
+let delay_ns = vecmax(delays)
+let skew_ns = vecmax(delays) - vecmin(delays)
+
+* supply current of tm_pwm alone
+meas tran iavg avg i(vpwm) from=4u to=8u
+let idd_ua = iavg*1e6
+print duty_pct expect_pct duty_err_pct lag_ns
+print open_a_ns open_b_ns close_a_ns close_b_ns delay_ns skew_ns idd_ua
 .endc
 .end

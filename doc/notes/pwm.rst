@@ -9,17 +9,27 @@ Figures
 -------
 
 Figures from ``signoff sim signoff/tonus_match.toml pwm --corner CORNER``
-(x = 0.5·A, ideal sine sources through 1 kohm) and ``... tdac ...``:
+(x = 0.5·A, ideal sine sources through 1 kohm, runs in build/helper_pwm/base_CORNER) and
+``... tdac ...``. Each edge delay is taken from the input crossing of V_TH that makes the
+edge to PWM at VDD/2 on 2 pF. The skew is the largest difference among the four edge delays
+of a period. The supply current is that of tm_pwm alone, without tm_bias.
 
-======================  ===========  ===========  ===========
-Figure                  typical      slow         fast
-======================  ===========  ===========  ===========
-window centre lag (ns)  3.81         4.93         3.40
-duty error (% abs.)     -0.31        -0.84        +0.21
-supply current (uA)     123          113          131
-DAC settling up (ns)    525          796          476
-DAC settling down (ns)  479          778          410
-======================  ===========  ===========  ===========
+==========================  ===========  ===========  ===========
+Figure                      typical      slow         fast
+==========================  ===========  ===========  ===========
+opening delay (ns)          4.38         6.56         2.95
+closing delay (ns)          3.16         3.22         3.77
+skew (ns)                   1.23         3.35         0.83
+window centre lag (ns)      3.77         4.89         3.35
+duty error (% abs.)         -0.31        -0.85        +0.19
+supply current (uA)         77           71           82
+DAC settling up (ns)        525          796          476
+DAC settling down (ns)      479          778          410
+==========================  ===========  ===========  ===========
+
+Both figures of a row agree between comparator A and comparator B within 25 ps, so the
+table gives the larger. The 2 ns delay and 0.5 ns skew of the plan are missed at every
+corner.
 
 Window timing
 -------------
@@ -67,3 +77,25 @@ Window skew spread over V_TH
    the same way, by about 2 x r/A radians at x = A for a ripple of amplitude r. 3 mV gives
    about 1 degree. It cannot be seen on a DC threshold, so check it on the loop.
 
+Preamp chain ahead of the mirror stage
+   A diode-loaded NMOS preamp (the 16 um pair, PMOS diodes with a cross pair at half their
+   width, 20 uA) and a second one (10 uA), followed by a mirror stage and an inverter, kept
+   every node but the last off the rails. With l=0.5u loads the opening and closing delays
+   were 5.9 and 5.4 ns at typical, 6.9 and 7.1 ns at slow and 6.1 and 4.1 ns at fast. With
+   l=0.25u loads they were 6.1 and 6.3 ns at slow, with a skew of 0.26 ns. Each preamp gave
+   a gain of only 3 to 5 at a lag of 0.8 to 1.5 ns, because the PMOS diode gates, the cross
+   pair and the drains of the 16 um pair put 30 to 50 fF on nodes that have 40 to 80 uS.
+   The mirror node still has to swing from the rail to the inverter threshold, which took
+   2 ns on a 20 mV/ns input. The preamp outputs sit at VDD - Vsg, about 0.55 V at slow, so
+   the NMOS pairs behind them left only 0.12 V on their tails. Wider loads for more gain
+   made it slower (7.4 ns at slow). The cell was restored. Runs:
+   ``signoff sim ... pwm --corner CORNER --out build/helper_pwm/v1_CORNER`` for the l=0.5u
+   version. The others were scratch decks of that run with the cell replaced, which were
+   not kept.
+
+Output stage share of the delay
+   On the preamp version at slow, PWM crossed VDD/2 about 1.1 ns after the last comparator
+   node crossed its inverter threshold. The inverter, the gate and the driver into 2 pF take
+   about half of the 2 ns budget at slow, and a driver twice as wide saved only 0.3 ns. A
+   comparator that meets 2 ns must decide within about 1 ns of the input crossing, which on
+   a slope near 1 mV/ns needs roughly 100 of gain ahead of any node that swings from a rail.

@@ -53,7 +53,7 @@ agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped
 # drawn core: the GDS, its DRC and LVS through signoff, and the extracted netlist
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-.PHONY: core-gds lvs pex layout-png
+.PHONY: core-gds core-pex lvs pex layout-png
 
 core-gds:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tm_ped.py
@@ -62,7 +62,12 @@ lvs: core-gds
 	signoff run signoff/tm_ped.toml --only drc,lvs
 
 pex: core-gds
-	signoff extract signoff/tm_ped.toml tm_ped
+	signoff extract signoff/tm_ped.toml tm_ped -D netlist=
+
+# the netlist that the benches simulate: Magic's, with couplings under 1 fF lumped to ground and
+# series resistor legs merged
+core-pex: pex
+	python3 tools/reduce_extracted.py build/extracted/tm_ped.spice build/extracted/tm_ped_reduced.spice --schematic cells/tm_ped.spice
 
 # doc/tm_ped_layout.png is written by this target and committed with its generator
 layout-png: core-gds
@@ -74,7 +79,7 @@ pytest:
 test: pytest signoff
 
 # the models configuration and the drawn core side by side; the core's log follows the main one
-signoff: core-gds
+signoff: core-pex
 	@mkdir -p build; status=0; \
 	signoff run signoff/tm_ped.toml > build/tm_ped_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=$$?; \

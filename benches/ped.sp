@@ -46,7 +46,7 @@ CXQ xorq 0 20f
 CDQ drvq 0 20f
 
 * start the filters at mid-rail and V_OEA at t31
-.ic v(x2.pf1)={vdd/2} v(x2.pf2)={vdd/2} v(x2.pp)={vdd/2} v(vsum)={vdd/2} v(x2.oea)={0.5875*vdd}
+.ic v(x2.pf1)={vdd/2} v(x2.pf2)={vdd/2} v(vsum)={vdd/2} v(x2.oea)={0.5875*vdd}
 
 .csparam kphi={kphi}
 .control

@@ -40,7 +40,7 @@ CXQ xorq 0 20f
 CDQ drvq 0 20f
 
 * start the filters at mid-rail to shorten the runs
-.ic v(x2.pf1)={vdd/2} v(x2.pf2)={vdd/2} v(x2.pq1)={vdd/2} v(x2.pq2)={vdd/2} v(x2.pq3)={vdd/2} v(x2.pp)={vdd/2} v(x2.pf3)={vdd/2} v(vsum)={voea0} v(x2.oea)={voea0}
+.ic v(x2.pf1)={vdd/2} v(x2.pf2)={vdd/2} v(x2.pq1)={vdd/2} v(x2.pq2)={vdd/2} v(x2.pq3)={vdd/2} v(x2.pf3)={vdd/2} v(vsum)={voea0} v(x2.oea)={voea0}
 .csparam vsup={vdd}
 .csparam cint={cint}
 .control

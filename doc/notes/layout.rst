@@ -11,6 +11,7 @@ You build and check the layout from the project root::
     make core-gds   # build/gds/tm_ped.gds
     make lvs        # signoff run signoff/tm_ped.toml --only drc,lvs
     make pex        # signoff extract signoff/tm_ped.toml tm_ped, writes build/extracted/tm_ped.spice
+    make core-pex   # reduces it to build/extracted/tm_ped_reduced.spice, which every bench simulates
 
 The script prints each group's position, the number of tracks, the size of the cell, and every
 schematic device that the table does not place yet.
@@ -75,41 +76,63 @@ two or more).
 LVS adds the areas of parallel capacitors, so the split is invisible to it. The tier takes the
 units' width from the schematic value each time the script runs.
 
+Extracted netlist
+-----------------
+
+Magic's netlist of the present layout holds 5219 capacitors and 576 rsil legs, one for each leg of
+the serpentines. Simulated as it stands, it is slow and at fast it does not converge. The ped_lock
+run at typical took 833 CPU seconds against 14 s on the schematic for the same number of
+iterations, because the 3792 couplings under 1 fF between signal nets, mostly where stubs cross
+tracks, fill the LU factors. At fast, 1.32 V and 85 C, the operating point failed in gmin and source
+stepping on the long chains of legs (singular matrix at inner serpentine nets).
+
+``make core-pex`` therefore runs tools/reduce_extracted.py on it, which makes two changes:
+
+* Every coupling under 1 fF becomes a capacitor of the same value to VSS at each of its nets. This
+  is exact for a quiet neighbour and low by up to the coupling for a neighbour that switches the
+  other way. The 206 couplings of 1 fF and more are kept.
+* Two legs of one width that meet at a net which nothing else touches but grounded capacitors are
+  merged into one rsil of their summed length, and the capacitance of that net is shared between
+  the two ends. Every net that the schematic names is kept, so probes still find their nodes. The
+  576 legs become 11 resistors, one for each resistor of the schematic after LVS merges XRP4/XRP5
+  and XRG1/XRG2 at their unnamed middle nets, and the lengths agree within 0.01%.
+
+The reduced netlist holds 862 capacitors with 7557 fF, against 6977 fF in Magic's, because each
+lumped coupling counts at both nets. signoff's pex check matches it against the schematic. It is
+the netlist named by ``extracted`` in signoff/tm_ped.toml and in the tm_ped entry of
+signoff/tonus_match.toml, so every bench that holds tm_ped simulates the drawn core.
+
 Results
 -------
 
-The figures below are from the last layout built for this note, with every device of the
-schematic of that time drawn.
+The figures below are from the layout of cells/tm_ped.spice as committed, built with ``make
+core-gds`` and checked by ``signoff run signoff/tm_ped.toml`` (build/signoff/tm_ped).
 
 ================================ ========================================= ==============================================
 Check                            Result                                    Command
 ================================ ========================================= ==============================================
 DRC (kit deck)                   0 errors                                  ``signoff run signoff/tm_ped.toml --only drc``
-LVS                              fails: the schematic holds 13 cparasitic  ``make lvs``
-                                 wire loads (XCw1 to XCw13)
-LVS without the 13 wire loads    match                                     a copy of the schematic without them, in
-                                                                           build/layout/ (not committed)
-Extraction                       match, 6946 fF of wiring                  ``make pex``
+LVS                              match                                     ``make lvs``
+Extraction                       match, 7557 fF in the reduced netlist     ``make core-pex``, pex check of ``signoff run``
 Area                             127,389 um2                               ``make lvs``
 ================================ ========================================= ==============================================
 
 The project row of signoff/tm_ped.toml, xorq_offset, reads benches/ped_lock.sp. The bench holds
 tm_ped alone, with kit diode references for nb and pb and bench sources for vcm, vhi and t31, and
 prints the average of XORQ at a 90 degree lag and 200 mV as a phase against half the supply. Each
-figure is from ``signoff sim signoff/tm_ped.toml ped_lock --corner CORNER --out build/layout/RUN``.
+figure is from ``signoff sim signoff/tm_ped.toml ped_lock --corner CORNER --out build/RUN``.
 
 =========================== ============ ============ ============ ===================================
 Netlist                     Typical      Slow         Fast         Runs
 =========================== ============ ============ ============ ===================================
-Schematic (``--schematic``) −0.317 deg   −0.169 deg   −0.292 deg   lock_sch_typ, lock_sch_slow,
+Schematic (``--schematic``) −0.425 deg   −0.361 deg   −0.367 deg   lock_sch_typ, lock_sch_slow,
                                                                    lock_sch_fast
-Extracted, earlier layout   −0.234 deg                             lock_ext_typ
+Extracted, reduced          −0.204 deg   −0.015 deg   −0.200 deg   lock_red_typ, lock_red_slow,
+                                                                   lock_red_fast
 =========================== ============ ============ ============ ===================================
 
-The limit is ±2 degrees. The extracted run at typical is from an earlier layout, whose slicers,
-XNOR and output buffers were placed as now but whose filter was smaller. On the last layout the
-same run stopped at signoff's 30 minute time-out (lock_ext_typ2), and the extracted runs at slow and
-fast were not finished (see the open items).
+The limit is ±2 degrees. The typical extracted run took 11,070 transient iterations and 10.2 s of
+analysis, against 7.1 s for the schematic.
 
 The extracted slicer nets agree within 0.3 fF (sa3 24.8 fF, da3 25.1 fF). s and d carry 45.6 and
 50.0 fF, since d also reaches XHR1, and sn and dn 33.9 and 38.3 fF.
@@ -159,16 +182,14 @@ Silent stop in KLayout
   Cause: ``sys.exit`` with a message inside ``klayout -zz -r`` ends the run without printing the
   message. Fix: the script prints its error to stderr before it exits.
 
+Wire loads in the schematic
+  Cause: cells/tm_ped.spice carried 13 estimated wire loads (XCw1 to XCw13) until the extraction
+  could stand in the loop, and LVS refuses them as ideal elements. Fix: they left the schematic
+  once every bench simulated the reduced extraction.
+
 Open items
 ----------
 
-* LVS through ``signoff run`` fails until the 13 cparasitic wire loads leave cells/tm_ped.spice.
-* The extracted netlist holds thousands of coupling capacitors under 1 fF between signal nets
-  (3787 now), mostly where stubs cross tracks. They make the LU factors nearly dense. The typical
-  ped_lock run on the earlier layout took 11,128 transient iterations and 833 CPU seconds, against
-  11,530 iterations and 14 s on the schematic. Its deck cut to 0.2 us took 99 s as extracted and
-  2.2 s with the 2886 couplings under 1 fF removed, at the same 872 iterations (build/layout/diag).
-  The loop bench on the extracted core would cost far more CPU than its iteration count suggests.
 * The area is 127,389 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
   about 59,000 um2 of MIM, and the 26.9 mm of filter rsil sets the width of the rows.
 * The filter group names follow the schematic of this writing. The script skips a table name that

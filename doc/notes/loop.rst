@@ -108,3 +108,13 @@ typ_1p20V_27C`` gives 0.04 degree before the strobe and 5.4 us after it (21.5 CP
 cases once shared one 345 us record (5.4 and 14.9 us, 36 CPU minutes). A run of that deck at
 ngspice's default tolerance with trap gave 5.5 and 34.4 us, so the restart figures depend on the
 tolerance much more than the loop bench's phase error does.
+
+With the proportional transconductor of b0233d4 the gap case stopped at 163.6 us, inside the gap,
+on 'timestep too small' at the bench's half-bridge switch (clean-clone CI run of 0747339). The
+drive-activity hold froze the integrator but left the proportional pair's tails on nb. With the
+XOR output static, that pair pulled vsum, and V_TH with it, to the full-scale error, where the
+window comparators saw no crossing and PWM hovered at the switch's threshold. The tails XPT1/XPT2
+now take the freeze-gated bias ntg, so in a hold both halves of the pair stop and vsum rests on the
+held V_OEA. The gap case then settles in 12.5 us, with 0.28 degree before the gap (21.9 CPU
+minutes, ``signoff sim signoff/tonus_match.toml restart_gap --corner typ_1p20V_27C --out
+build/rg_typ``, schematic).

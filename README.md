@@ -72,8 +72,8 @@ cells of b0233d4.
 | hold_droop (project row), frozen V_OEA leakage | ±1 nA | −0.01 | +0.03 | −0.70 | `signoff sim ... ped_block --corner CORNER` |
 | testmode_code, 100 degree lag | ±1 degree | −0.16 (TPHASE 142) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
 | testmode_duty (project row), threshold from the duty | ±0.5 step | −0.22 to −0.04 | | | same |
-| restart_strobe (project row) | ≤ 25 us | 5.4 | | | `signoff sim ... restart_strobe --corner typ_1p20V_27C` |
-| restart_gap (project row) | ≤ 25 us | 15.3 on the cells of 131b56b; on the present cells the run stops inside the drive gap (open list) | | | `signoff sim ... restart_gap --corner typ_1p20V_27C` |
+| restart_strobe (project row) | ≤ 25 us | 12.4 (schematic, build/rs_typ) | | | `signoff sim ... restart_strobe --corner typ_1p20V_27C` |
+| restart_gap (project row) | ≤ 25 us | 12.5 (schematic, build/rg_typ) | | | `signoff sim ... restart_gap --corner typ_1p20V_27C` |
 
 With the proportional path of its own, the loop gain is near 280 krad/s, twice the tank's envelope
 pole. At xt = −308.2 ohm the error after a C_Error step peaks at 1.75 to 1.95 degrees at typical,

@@ -47,12 +47,14 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 
 ## Results
 
-Every figure below is from the schematic (transistor-level cells with estimated wire loads), not
-from the extracted layout, and names the command that made it. The loop, agc and window figures are
-from the cells of b0233d4 (the cells of this release), one `signoff sim` run a corner and reactance
-point; the testmode and restart figures are from the cells before the proportional path of tm_ped
+Each figure below names the command that made it and says whether it comes from the schematic or
+from the extracted layout of tm_ped. Unless a row says otherwise, the figures are from the
+schematic (transistor-level cells, with tm_ped's estimated wire loads in the runs before 7d7b410).
+The loop, agc and window figures are from the cells of b0233d4, one `signoff sim` run a corner and
+reactance point; the testmode figures are from the cells before the proportional path of tm_ped
 was added (131b56b); stability and hold_droop are from the runs named in doc/notes/ped.rst, on the
-cells of b0233d4.
+cells of b0233d4. Since 7d7b410 every bench that holds tm_ped simulates its extracted layout, and
+the rows marked "extracted" come from such runs.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
@@ -60,6 +62,7 @@ cells of b0233d4.
 | function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 | 1, 1 | 1, 1 | same |
 | residual_phase, last 5 us of each half-period | ≤ 3 degrees | 0.32 | 0.46 | 0.66 | same |
 | residual_phase_stretch | ≤ 1 degree (stretch) | 0.32 | 0.46 | 0.66 | same |
+| loop with the extracted tm_ped, xt = −308.2: lock, residual, power, window_skew, switch_step | | locked in 12.4 us, 0.42 degree, 0.648 mW, +0.84 degree, 2.63 V (extracted) | | | `signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2` |
 | residual at xt = −346.5 and −267.8 (not a row) | | 0.33, 0.34 | 0.48, 0.45 | 0.69, 1.23 | same |
 | settling to 3 degrees after a C_Error step | ≤ 25 us | 0 | 0 | 0 | same |
 | power | ≤ 1.6 mW | 0.647 | 0.512 | 0.781 | same |
@@ -85,9 +88,10 @@ to 4.7 V there, so the window and switch-step rows stand in the open list. The A
 10 us after the sense steps back up to 200 mV at any corner, which agc_amplitude now shows.
 
 The drawn core, tm_ped, is 1472.5 by 86.5 um (127,389 um2, `signoff run signoff/tm_ped.toml`), DRC
-clean, with its picture in doc/tm_ped_layout.png. Its extracted netlist is not yet simulated in the
-loop, and its LVS waits for the schematic to drop its estimated wire loads (doc/notes/layout.rst,
-signoff/pending). The rows not listed here (the model, its agreement with the transistors, the
+clean and matched by LVS, with its picture in doc/tm_ped_layout.png. `make core-pex` reduces
+Magic's extraction (couplings under 1 fF lumped to ground, serpentine legs merged) to the netlist
+that every bench holding tm_ped simulates (doc/notes/layout.rst). On it the detector offset of
+ped_lock is −0.20, −0.02 and −0.20 degree at typical, slow and fast (extracted). The rows not listed here (the model, its agreement with the transistors, the
 logic flow) are not built yet and stand in signoff/pending.
 
 ## Use
@@ -95,7 +99,7 @@ logic flow) are not built yet and stand in signoff/pending.
     make typ      # the whole loop on transistors at 1.2 V, 27 C
     make test     # the measurement tests, then signoff run, then the open list
 
-`make corners` runs the loop at the three corners and both ends of the reactance spread, `make crossings` the loop and the block benches at the six crossings of the supply and temperature ranges that the corners leave out (doc/crossings.rst), `make mc VDD=1.08` the detector's mismatch samples, and `make testmode`, `make agc`, `make ped`, `make stability`, `make restart_strobe` and `make restart_gap` one bench each at the typical corner. `make core-gds` draws tm_ped into build/gds/tm_ped.gds, `make lvs` and `make pex` check and extract it through signoff, and `make layout-png` redraws doc/tm_ped_layout.png.
+`make corners` runs the loop at the three corners and both ends of the reactance spread, `make crossings` the loop and the block benches at the six crossings of the supply and temperature ranges that the corners leave out (doc/crossings.rst), `make mc VDD=1.08` the detector's mismatch samples, and `make testmode`, `make agc`, `make ped`, `make stability`, `make restart_strobe` and `make restart_gap` one bench each at the typical corner. `make core-gds` draws tm_ped into build/gds/tm_ped.gds, `make lvs` and `make pex` check and extract it through signoff, `make core-pex` reduces the extraction for the benches, and `make layout-png` redraws doc/tm_ped_layout.png.
 
 The project is judged by `signoff`, its sign-off command, with ngspice, Icarus Verilog, KLayout and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/tonus_match.toml` runs every bench at its corners and holds each figure to its limit, and `signoff run signoff/tm_ped.toml` holds the drawn core to DRC, LVS and its own row; `make signoff` runs both. Only a last line of SIGNOFF PASS is signed off. Everything not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 

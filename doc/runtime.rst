@@ -33,6 +33,12 @@ move the figure:
 Newton iterations are the figure that does not depend on the machine, so the attempts below are
 compared by them.
 
+Every run below simulated tm_ped's schematic with its estimated wire loads. Since cd39ded the
+benches simulate its reduced extraction (doc/notes/layout.rst). The typical loop run at xt =
+−308.2 ohm on it took 1383 s of analysis, 23.1 CPU minutes, with four other runs beside it
+(``signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2 --out build/loop_ext_typ``). The
+loop bench prints no iteration count, so that run cannot yet be set against the budget.
+
 Attempts
 --------
 

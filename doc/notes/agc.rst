@@ -24,22 +24,29 @@ above vrefa against 4.3 mV for the signal path at typical.
 
 tm_erramp is a switched-capacitor integrator around a two-stage Miller op amp.
 In phr the sampling capacitor C_s (0.5 pF) sits across pk and pkref and shares
-charge with the two write capacitors. In phw it is discharged into the summing
-node, which adds C_s/C_i times the shared difference to vctrl (C_i = 0.5 pF).
-The summing node and the top plate in phw sit at vr, a copy of pkref held on
-0.5 pF, not at vcm. The plate on cb therefore swings only by pkref - vr, and its
-parasitic capacitance carries no charge at lock. The switches on cb (XS2, XS4)
-are equal PMOS devices at the same voltage and open before the switches on ct,
-so the charge XS2 leaves on cb cancels the charge XS4 takes from the summing
-node. A 25 ohm rsil link (XRL) between the summing node and the op amp gate is
-the loop-gain injection point of the testbenches.
+charge with the two write capacitors. In phw its bottom plate (cb) goes to the
+summing node and its top plate (ct) to vt, a copy of pkref held on C_t (0.5 pF).
+The summing node follows vr, a second copy of pkref held on its own 0.5 pF,
+which the top plate never reaches. Both copies are refreshed from pkref in phr.
+The plate on cb therefore swings only by pkref - vr, and its parasitic
+capacitance carries no charge at lock. The switches on cb (XS2, XS4) are equal
+PMOS devices at the same voltage and open before the switches on ct, so the
+charge XS2 leaves on cb cancels the charge XS4 takes from the summing node. A
+25 ohm rsil link (XRL) between the summing node and the op amp gate is the
+loop-gain injection point of the testbenches.
 
-Because C_s shares with the 1 pF write capacitors, the step per period is
-C_s/C_i * C_w/(C_w + 2*C_s) = 0.5 times pk - pkref. With a VGA slope G (volts of
-amplitude per volt of vctrl) the error shrinks by 1 - 0.5*G a period, so the
-loop is stable for G below 4 and the AGC time constant is one period divided by
-0.5*G. The agc bench on a reworked tm_vga showed G near 2 at lock for 112 to
-200 mV and near 0.06 at 63 mV, where the VGA is close to its highest gain.
+The top plate shares its charge with C_t, so the summing node receives
+C_t/(C_t + C_s) = 0.5 of the sampled charge, and C_i is 0.25 pF to make up for
+it. XS3 draws its channel charge from vt when it closes and gives it back only
+when it opens, after cb has left the summing node. A dummy (XS7, 0.75 um wide,
+source and drain on vt) returns that charge while XS3 is closed. Without it vt
+sat 1.8 mV below vr through phw. Because C_s also shares with the 1 pF write capacitors, the step per period
+is C_s/C_i * C_t/(C_t + C_s) * C_w/(C_w + 2*C_s) = 0.5 times pk - pkref. With a
+VGA slope G (volts of amplitude per volt of vctrl) the error shrinks by
+1 - 0.5*G a period, so the loop is stable for G below 4 and the AGC time
+constant is one period divided by 0.5*G. An AC sweep of vctrl on the present
+tm_vga gives G between 0.43 and 1.04 at the 63 to 200 mV locks at typical and
+fast. At slow the 200 mV lock lies where the law is flat (vga notes).
 
 Sign of vctrl
 -------------
@@ -99,7 +106,7 @@ The agc bench runs tm_bias, tm_vga, tm_peak, tm_erramp, tm_ped (for sq_s) and
 tm_pwm with its threshold held at vcm + A/2. The loop starts at 200 mV, because
 vctrl leaves the supply ramp near its upper rail, where the gain is lowest. The
 sense then steps down through 150, 112, 84 and 63 mV at zero crossings. The
-first step lasts 12 us and each later one 6.4 us. The amplitude is half the
+first step lasts 30 us and each later one 10 us. The amplitude is half the
 peak-to-peak of agc_p and agc_n over the last two periods of each step, and
 drift_pct compares the peak-to-peak of agc_p in those two periods with the two
 before them, so a value near 0 shows a settled step. The figures are printed in
@@ -113,25 +120,59 @@ error, so you can see the size of the step that the figure rests on. The limit i
 every level and every corner. Run ``signoff sim signoff/tonus_match.toml agc --corner
 typ_1p20V_27C``, which takes about 4.5 minutes on one thread.
 
-The run at typ_1p20V_27C gave the figures below. It used a tm_vga that was
-being reworked at the time and differs from git HEAD. Its netlist is kept in
-the cells.spice of the run folder until the next agc run, so repeat the run on
-the tm_vga you have.
+The figures below come from the agc bench on the schematic of the present cells
+(tm_ped with its estimated wire loads, before 7d7b410), in the run folders
+build/agc_helper/agc2_typ, agc2_slow and agc2_fast. The last row is the
+step from 63 mV back to 200 mV. amplitude_dev_pct by sense level:
 
-========== ================= ========= ====== ======== ===================
-Sense, mV  amplitude_dev_pct drift_pct cm_mv  vctrl_v  agc_p peak over vcm
-========== ================= ========= ====== ======== ===================
-63         3.2               1.0       -5.2   0.421    143.4 mV
-84         7.0               0.8       -6.2   0.462    148.6 mV
-112        10.3              0.0       -6.3   0.490    153.9 mV
-150        11.2              2.2       -6.0   0.515    155.7 mV
-200        -5.3              9.9       -6.5   0.558    130.5 mV
-========== ================= ========= ====== ======== ===================
+========= ======== ======== ========
+Sense, mV typical  slow     fast
+========= ======== ======== ========
+63        -0.91    -0.42    -1.94
+84        0.29     0.66     0.42
+112       0.68     0.20     1.16
+150       0.47     -19.71   0.99
+200       0.38     -2.75    0.75
+63 to 200 1.97     7.22     2.58
+========= ======== ======== ========
 
-The last column comes from the pmax measurement in run.log and is the quantity
-that the loop holds at vrefa - vcm (150 mV). thd_pct of agc_p - agc_n at 200 mV
-was 6.7. The agc_amplitude row is not met at typical. Slow and fast were not
-run.
+drift_pct by sense level:
+
+========= ======== ======== ========
+Sense, mV typical  slow     fast
+========= ======== ======== ========
+63        0.24     0.25     0.42
+84        0.21     0.32     0.27
+112       0.21     1.26     0.23
+150       0.32     3.72     0.33
+200       0.05     0.00     0.07
+63 to 200 -1.36    -2.13    -1.56
+========= ======== ======== ========
+
+agc_tau_us by step:
+
+========== ======== ======== ========
+Step, mV   typical  slow     fast
+========== ======== ======== ========
+200 to 150 1.66     10.00    1.64
+150 to 112 1.03     3.01     1.06
+112 to 84  1.29     1.64     1.40
+84 to 63   0.99     1.12     1.34
+63 to 200  1.11     1.29     1.35
+========== ======== ======== ========
+
+thd_pct of agc_p - agc_n at 200 mV was 1.41 (typical), 2.04 (slow) and 1.40
+(fast). The agc_amplitude row and the 5 us limit are met at typical and fast.
+At slow the 150 mV step leaves -19.7% (agc_tau_us at the full 10 us) and the
+last step +7.2%.
+
+The erramp bench on the present tm_erramp (build/agc_helper/erramp2_typ,
+erramp2_slow and erramp2_fast) gives steps of 4.85 and -5.05 mV (typical), 4.06
+and -5.82 mV (slow) and 4.93 and -4.96 mV (fast) for +5 and -5 mV, an offset of
+-0.10, -0.88 and -0.02 mV. opamp_pm_deg is 75.4, 88.1 and 72.3. The stability
+bench (build/agc_helper/stab2_typ, stab2_slow and stab2_fast) gives the error
+amplifier loop 78.5, 81.0 and 76.9 degrees at 21.5, 20.1 and 21.2 MHz, and the
+VGA common-mode loop 66.8, 68.0 and 65.3 degrees.
 
 Known problems
 --------------
@@ -143,18 +184,11 @@ physical fix (more gain at the diode node, or a replica that sees a sine) would
 remove the offset and its spread over the corners (0.3 % at typical, 0.9 % at
 slow and -1.0 % at fast).
 
-The agc bench is out of its row for two reasons that lie in tm_vga. The output
-is asymmetric: at 112 mV the positive peak of agc_p is 153.9 mV above vcm, but
-its negative peak is 166.5 mV below, and agc_n swings 166.2 and 175.5 mV. The
-loop holds the positive peak of agc_p, so the half peak-to-peak of both outputs
-comes out 10 % high. The gain slope also spans a factor of about 30. Near lock
-at 112 to 200 mV it is about 2, which made the loop with C_i = 0.25 pF swing
-between two states every period. At 63 mV it is about 0.06, so the error there
-falls by only 3 % a period and the step does not settle in 6.4 us.
-
-The 200 mV step has not settled after 12 us with the halved step gain (drift
-9.9 %). A first step of about 16 us is needed, which costs about half a CPU
-minute.
+The agc bench is out of its row at slow because of the VGA gain law. The first
+200 mV level lies where the law is flat, and the held peak still asks for less
+gain there, so vctrl runs up to 0.93 V. After the step to 150 mV it crawls back
+through the flat region, where G is near zero. A VGA whose law reaches below
+0.675 V/V at slow without raising THD at typical is the next step (vga notes).
 
 Every edge of the drive slicer in tm_ped falls on a peak of the sense, because
 the drive leads by 90 degrees. At each edge agc_p, agc_n and vctrl dip together
@@ -164,7 +198,7 @@ node carries the kick, so a decoupled bias in the top would reduce it.
 
 The detector reads the positive peak of agc_p alone. An output common mode of
 the VGA below vcm therefore raises the amplitude by the same amount, and the agc
-bench prints that common mode as cm_mv (-5 to -6.5 mV at typical).
+bench prints that common mode as cm_mv (-0.7 to -2.4 mV at typical).
 
 Design failures
 ---------------
@@ -197,4 +231,24 @@ Each entry gives the symptom, the cause and the fix.
 * With C_i = 0.25 pF the agc bench settled into a two-period oscillation at 112
   to 200 mV (pk - pkref alternating between +17 and -24 mV), because the VGA
   slope near lock is about 2 and the error was multiplied by 1 - 2.3 a period.
-  C_i is now 0.5 pF.
+  C_i went back to 0.5 pF then.
+* Top plate on the op amp reference. After the step from 63 mV back to 200 mV,
+  the amplitude was still +11.5% (typical) 10 us later, and pk - pkref
+  alternated in sign every period (+97, -43, +77, -38 mV). In phw the top plate
+  of C_s went to vr, so its charge lifted vr, and with it the summing node and
+  vctrl, by C_s/C_R times the sampled error until phr restored vr. vctrl
+  therefore stood at twice the step while the peak was written (0.43 to 0.63 V
+  in phw, 0.53 V after it), and the extra charge on vr spilled into pkref in
+  phr. The top plate now goes to vt on its own capacitor, C_i is halved to keep
+  the step, and the same step segment settled to +2.5% in 6.4 us with no
+  alternation (scratch copies of the agc deck with a 16 us first segment,
+  build/agc_helper/step2_typ and stepC_typ). The C_i = 0.25 pF oscillation above
+  may have come from the same effect.
+* Held copy vt without a dummy switch. The erramp bench gave steps of 10.99 and
+  1.16 mV for +5 and -5 mV at typical, an offset of +6.1 mV in step terms, and
+  the agc bench held every level 2 to 3.4% low at typical and 63 mV at -5.06% at
+  fast (build/agc_helper/erramp1_typ and agc1_CORNER). XS3 took charge from vt
+  at the start of phw while cb was on the summing node, so C_s left phw holding
+  vt - vg = -2.2 mV. Moving XS3 to the early phase (5.3 mV) or making C_t 1 pF
+  with C_i 0.333 pF (5.0 mV) barely helped. Dummies of 0.5 and 1 um gave +1.37
+  and -1.48 mV (build/agc_helper/er_D0.5 and er_D1), so XS7 is 0.75 um.

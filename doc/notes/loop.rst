@@ -74,7 +74,7 @@ figure is not yet traced to either change.
 Results
 -------
 
-Figures from ``signoff sim signoff/tonus_match.toml loop --corner CORNER`` at ``reltol=1e-4`` and
+Figures on the schematic from ``signoff sim signoff/tonus_match.toml loop --corner CORNER`` at ``reltol=1e-4`` and
 gear. Lock is the time from which the error stays within 3 degrees until the first C_Error step.
 
 ============== ========== ====== ======== ========== ========= ========= =========== ===========

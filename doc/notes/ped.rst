@@ -122,7 +122,7 @@ phase_margin_1p6k_deg and ped_1p6k_krad. Only phase_margin_deg enters the stabil
 Results
 -------
 
-Block figures, ped_block at each corner (nominal models), from ``signoff sim
+Block figures on the schematic, ped_block at each corner (nominal models), from ``signoff sim
 signoff/tonus_match.toml ped_block --corner CORNER --out build/ped_gain/blk4_CORNER``:
 
 ========================================= ========= ========= ========= ==============

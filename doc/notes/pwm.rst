@@ -8,7 +8,7 @@ V_TH by a ladder tap in test mode.
 Figures
 -------
 
-Figures from ``signoff sim signoff/tonus_match.toml pwm --corner CORNER``
+Figures on the schematic from ``signoff sim signoff/tonus_match.toml pwm --corner CORNER``
 (x = 0.5·A, ideal sine sources through 1 kohm, runs in build/helper_pwm/base_CORNER) and
 ``... tdac ...``. Each edge delay is taken from the input crossing of V_TH that makes the
 edge to PWM at VDD/2 on 2 pF. The skew is the largest difference among the four edge delays

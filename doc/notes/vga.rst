@@ -85,9 +85,11 @@ common-mode ripple.
 Results
 -------
 
-Figures of the vga, stability and vga_cm runs at each corner (``--corner``
+Figures on the schematic of the vga, stability and vga_cm runs at each corner (``--corner``
 typ_1p20V_27C, slow_1p08V_0C and fast_1p32V_85C), with the tm_bias that
-decouples IBIAS and pb.
+decouples IBIAS and pb. The vga rows were repeated on the same cell in the run
+folders build/agc_helper/vga0_typ, vga0_slow and vga0_fast, which gave the same
+figures.
 
 ======================== ======= ======= ======= ===============
 Figure                   typ     slow    fast    Target
@@ -206,3 +208,32 @@ Second harmonic from the first-stage tails at slow
     first step (agc bench at typical, amplitude +27%, vctrl swinging 170 mV a period), so it is
     not in the cell. Find that cause before you take the wider pair again.
 
+Wider shunt against THD
+    An AC sweep of vctrl (the cell with tm_bias and tm_pwm, one AC point at 1.25 MHz a vctrl
+    step) gives the slope G at each lock. With the 8 um shunt it is 0.78 to 1.04 V/V at typical
+    and 0.43 to 1.0 at fast, but at slow the lowest small-signal gain is 0.685 against the 0.675
+    that 200 mV needs. A 12 um shunt puts every lock from 63 to 200 mV on a slope of 0.46 to
+    1.35 V/V at every corner, and the lag moves by less than 0.03 ns, because the d1 conductance
+    at each lock is unchanged. THD at 200 mV then rose to 1.20% at typical and 3.35% at slow
+    (vga bench on a copy of the cell, build/agc_helper/law/vga_sh12_typ and vga_sh12_slow), so
+    the shunt stays at 8 um.
+
+Lower d1 level from sinks on d1
+    A 10 uA nb sink on each of d1n and d1p, with the replica diode and the output tails scaled
+    to the 30 uA left in the load resistors, lowers d1 by 59 mV at slow and gives the shunt that
+    much more gate drive. The law then reaches -6.5 dB at slow, and the agc bench at slow held
+    every step down within -1.6 to +1.2%, with 2.9 us at 150 mV (old error amplifier, copy of
+    the cells in build/agc_helper/agc_sk10_slow). The lag moved by at most 0.21 ns. THD at 200
+    mV rose to 1.16% at typical and 3.0% at slow (build/agc_helper/law/vga_sk10_typ and
+    vga_sk10_slow), although the shunt works at the same conductance. Sinks of 5 uA gave 1.03%
+    at typical and left G at 0.38 V/V for 200 mV at slow. Find the source of the extra second
+    harmonic on d1 before you take this change.
+
+First-stage tails with a lower Vdsat
+    Tails of 48u/1u from a 5 uA diode of their own (6u/1u) cut the slow THD with the 12 um shunt
+    from 3.35 to 1.88%, and 96u/2u tails from a 12u/2u diode to 1.64%, with the lag within 0.2
+    ns of today's (build/agc_helper/law/vga_tl12_slow and vga_tl12L2_slow). At typical they gave
+    1.31 and 1.14% against 1.20%, because the d1 common-mode ripple at 1.25 MHz (2 to 2.5 mV, in
+    phase with the differential signal) stays near its old value. The cell current at fast
+    reached 206 uA. With the 5 uA sinks the 2 um tails gave 1.005% at typical and 3 um tails
+    1.11%.

@@ -106,4 +106,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The logic bench tolerated a one-cycle slip of the counting window.
      - a logic fault could pass
      - Check TDONE's exact cycle and an exact count for a known XORQ pattern.
-     - not done yet in this bench
+     - logic bench, exact window case: copies with a window of 1023 or 1025 cycles fail it (testmode notes)

@@ -7,13 +7,24 @@ module tb_tm_testctl;
     localparam real DRIVE_HALF  = 400.0;
     localparam int  WAIT_CYCLES = 2048;
     localparam int  WINDOW      = 1024;
-    localparam int  MIN_CYCLES  = WAIT_CYCLES + 4 + WINDOW;
+    localparam int  START_DELAY = 4;
+    localparam int  SYNC_STAGES = 2;
+    localparam int  MIN_CYCLES  = WAIT_CYCLES + START_DELAY + WINDOW;
     localparam int  MAX_CYCLES  = MIN_CYCLES + 34 + 8;
+
+    // Exact window edges
+    // Edges are counted from the first TCLK rise after TSTROBE, and from the one that first samples
+    // DRVQ high. The strobe and drive synchronisers cancel in FIRST_RISE, the drive and XOR ones in
+    // FIRST_SAMPLE, and TDONE follows the last counted XORQ sample by SYNC_STAGES edges.
+    localparam int  FIRST_RISE   = WAIT_CYCLES + 1;
+    localparam int  FIRST_SAMPLE = START_DELAY + 1;
+    localparam int  DONE_AFTER   = SYNC_STAGES + START_DELAY + WINDOW;
 
     logic       tclk = 1'b0;
     logic       rstn;
     logic       tstrobe;
-    logic       drvq = 1'b0;
+    logic       drvq;
+    logic       drive_free = 1'b0;
     logic       sense = 1'b0;
     logic       xorq;
     logic [7:0] tphase;
@@ -22,6 +33,10 @@ module tb_tm_testctl;
     logic clock_on = 1'b0;
     logic drive_on = 1'b1;
     real  lag_deg = 100.0;
+
+    logic pattern_on = 1'b0;
+    logic pattern_drive = 1'b0;
+    logic pattern_xor = 1'b0;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -52,21 +67,23 @@ module tb_tm_testctl;
         #(137.3);
         forever begin
             if (drive_on) begin
-                drvq = 1'b1;
+                drive_free = 1'b1;
                 #(DRIVE_HALF);
-                drvq = 1'b0;
+                drive_free = 1'b0;
                 #(DRIVE_HALF);
             end else begin
-                drvq = 1'b0;
+                drive_free = 1'b0;
                 #(DRIVE_HALF);
             end
         end
     end
 
-    always @(drvq)
-        sense <= #(lag_deg / 180.0 * DRIVE_HALF) drvq;
+    always @(drive_free)
+        sense <= #(lag_deg / 180.0 * DRIVE_HALF) drive_free;
 
-    assign xorq = drvq ^ sense;
+    // Select free-running or patterned detector outputs
+    assign drvq = pattern_on ? pattern_drive : drive_free;
+    assign xorq = pattern_on ? pattern_xor : (drive_free ^ sense);
 
     // Count unknown outputs once reset has been applied
     logic reset_seen = 1'b0;
@@ -156,6 +173,72 @@ module tb_tm_testctl;
         expect_bit({label, " tdone before strobe"}, tdone, 1'b0);
         tstrobe = 1'b1;
         wait_done(label, lag, MIN_CYCLES);
+    endtask
+
+    // XOR pattern by window cycle, with a block inside and single cycles at or just past the ends
+    function automatic logic pattern_bit(input int index, input int block_first, input int block_last,
+                                         input logic ends_inside);
+        if (index >= block_first && index <= block_last)
+            return 1'b1;
+        if (ends_inside)
+            return (index == 0) || (index == WINDOW - 1);
+        return (index == -1) || (index == WINDOW);
+    endfunction
+
+    // Run one strobe with DRVQ and XORQ driven on the falling TCLK edge
+    // DRVQ rises first at early_rise (0 for none) and falls 100 cycles later, then rises for good at rise.
+    task automatic pattern_measure(input string label, input int early_rise, input int rise,
+                                   input int block_first, input int block_last, input logic ends_inside);
+        int count;
+        int wanted_code;
+        int wanted_edge;
+        int edge_count;
+        int done_edge;
+        int next;
+
+        count = 0;
+        for (int i = 0; i < WINDOW; i++)
+            count += pattern_bit(i, block_first, block_last, ends_inside);
+        wanted_code = (count + 2) >> 2;
+        if (wanted_code > 255)
+            wanted_code = 255;
+        wanted_edge = rise + DONE_AFTER;
+
+        pattern_drive = 1'b0;
+        pattern_xor = 1'b0;
+        pattern_on = 1'b1;
+        tstrobe = 1'b0;
+        cycles(8);
+        @(negedge tclk);
+        tstrobe = 1'b1;
+
+        edge_count = 0;
+        done_edge = 0;
+        while (done_edge == 0 && edge_count < wanted_edge + 100) begin
+            next = edge_count + 1;
+            pattern_drive = (next >= rise) ||
+                            (early_rise > 0 && next >= early_rise && next < early_rise + 100);
+            pattern_xor = pattern_bit(next - rise - FIRST_SAMPLE, block_first, block_last, ends_inside);
+            @(posedge tclk);
+            edge_count++;
+            #1;
+            if (tdone === 1'b1)
+                done_edge = edge_count;
+            @(negedge tclk);
+        end
+
+        checks++;
+        if (done_edge == 0)
+            fail($sformatf("%s: tdone never rose, expected on edge %0d", label, wanted_edge));
+        else if (done_edge != wanted_edge)
+            fail($sformatf("%s: tdone on edge %0d, expected %0d", label, done_edge, wanted_edge));
+        checks++;
+        if (tphase !== 8'(wanted_code))
+            fail($sformatf("%s: tphase %0d, expected %0d from count %0d", label, tphase, wanted_code, count));
+        $display("  %s: drive rise on edge %0d, tdone on edge %0d (expected %0d), count %0d, tphase %0d (expected %0d)",
+                 label, rise, done_edge, wanted_edge, count, tphase, wanted_code);
+
+        pattern_on = 1'b0;
     endtask
 
     real sweep[] = '{0.0, 10.0, 45.0, 90.0, 100.0, 135.0, 170.0, 179.0, 180.0};
@@ -306,6 +389,14 @@ module tb_tm_testctl;
         #500;
         expect_bit("tdone after reset release, tclk stopped", tdone, 1'b0);
         wait_done("after reset", 170.0, MIN_CYCLES);
+
+        // Check the exact window on known patterns
+        // The first pattern loses a count if the window is short or shifted, and the second gains
+        // one if it is long or shifted. Their counts sit next to a rounding step, so the code moves.
+        $display("case exact window");
+        pattern_measure("first drive rise taken, ends inside", 0, FIRST_RISE, 228, 795, 1'b1);
+        pattern_measure("drive rise in the wait ignored, ends outside", FIRST_RISE - 1, FIRST_RISE + 151,
+                        300, 480, 1'b0);
 
         $display("checks run: %0d", checks);
         $display("failures = %0d", failures);

@@ -49,3 +49,49 @@ Results
 schematic of the cells as committed in 131b56b: TPHASE 142 (99.84 degrees for a lag of 100), so
 code_err_deg is -0.16 against ±1. The thresholds read back from the duty lie within -0.22 to -0.04
 ladder step of their taps at every code, against ±0.5 (testmode_duty).
+
+Logic bench
+-----------
+
+``bash tools/run_logic.sh`` runs rtl/tb_tm_testctl.sv against the controller in Icarus and prints
+failures and unknown_outputs, which rows logic_bench and logic_reset hold at 0. Besides the phase
+sweep, the rounding, the holds and the strobe and reset cases with TCLK stopped, the testbench
+checks the counting window to the cycle. In two strobes it drives DRVQ and XORQ on the falling TCLK
+edge and counts TCLK rising edges from TSTROBE. The controller leaves reset two edges after the
+strobe, waits 2048 TCLK, sees a drive rise two edges after it is sampled, starts 4 TCLK later and
+counts 1024 XORQ samples, each two edges old. Window cycle 0 is therefore the XORQ sample on the
+fifth edge after the one that samples the drive rise, and TDONE rises on the 1030th.
+
+================  =========================  ====================  =====  ======  ==========
+Pattern           DRVQ sampled high on edge  XORQ high in cycles   Count  TPHASE  TDONE edge
+================  =========================  ====================  =====  ======  ==========
+Ends inside       2049, the first one taken  0, 228 to 795, 1023   570    143     3079
+Ends outside      2048 (ignored), then 2200  -1, 300 to 480, 1024  181    45      3230
+================  =========================  ====================  =====  ======  ==========
+
+TPHASE is min(255, (count + 2) >> 2), and both counts sit next to a rounding step, so one count
+more or less moves the code. A window that is short or starts late loses a count in the first
+pattern, and one that is long or starts early gains one in the second.
+
+To see the checks fail, you can build a copy of the controller with one constant changed and run it
+against the testbench, for example:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/logic_slip/window_1025.vvp \
+       build/logic_slip/tm_testctl_window_1025.sv rtl/tb_tm_testctl.sv
+   vvp -n build/logic_slip/window_1025.vvp
+
+==================  ========  ==================================================
+Change              failures  Checks that failed
+==================  ========  ==================================================
+WINDOW 1025         3         TDONE one edge late in both, TPHASE 46 for 45
+WINDOW 1023         3         TDONE one edge early in both, TPHASE 142 for 143
+START_DELAY 5       4         TDONE one edge late and TPHASE off in both
+START_DELAY 3       4         TDONE one edge early and TPHASE off in both
+WAIT_CYCLES 2047    2         rise on edge 2048 taken, TDONE on 3078, TPHASE 46
+WAIT_CYCLES 2049    2         rise on edge 2049 missed, TDONE never rose, TPHASE 0
+==================  ========  ==================================================
+
+The copy with WAIT_CYCLES 2049 also widens the timer to 12 bits, because 2048 does not fit in 11.
+Without the exact-window case the testbench passes both WINDOW copies with failures = 0.

@@ -95,3 +95,8 @@ WAIT_CYCLES 2049    2         rise on edge 2049 missed, TDONE never rose, TPHASE
 
 The copy with WAIT_CYCLES 2049 also widens the timer to 12 bits, because 2048 does not fit in 11.
 Without the exact-window case the testbench passes both WINDOW copies with failures = 0.
+
+The same one-cycle slip is kept as a planted fault of signoff/tonus_match.toml (window_slip):
+tests/faults/window_slip.patch ends the window one cycle early in a copy of the project, and
+``signoff run`` expects logic_bench to fail there. Applied by hand to a copy of rtl/ and tools/, it
+gave failures = 3.

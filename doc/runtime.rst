@@ -36,8 +36,9 @@ compared by them.
 Every run below simulated tm_ped's schematic with its estimated wire loads. Since cd39ded the
 benches simulate its reduced extraction (doc/notes/layout.rst). The typical loop run at xt =
 −308.2 ohm on it took 1383 s of analysis, 23.1 CPU minutes, with four other runs beside it
-(``signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2 --out build/loop_ext_typ``). The
-loop bench prints no iteration count, so that run cannot yet be set against the budget.
+(``signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2 --out build/loop_ext_typ``). Its deck
+run outside signoff with ``rusage all`` in place of ``rusage time`` (build/loop_ext_iter) took
+616,135 Newton iterations, inside the budget of 700,000 and 7% fewer than the schematic's 665,386.
 
 Attempts
 --------

@@ -117,6 +117,16 @@ in the first pass). The range margins are thin. At fast, 63 mV gives 184 mV at
 the lowest vctrl against 165 mV needed, and at slow 200 mV gives 131 mV at the
 highest vctrl against 135 mV needed (scratch run before the tm_bias change).
 
+The lead is steep in the attenuator capacitors, because they nearly cancel the pole of the
+attenuator. With XCLP and XCLN at 37.4 um square (2.09 pF) in place of 36 um, the vga bench gave a
+lag of -4.84 and -5.59 ns at 63 and 200 mV at typical, -6.97 and -7.65 ns at slow and -2.87 and
+-3.74 ns at fast, so 1.2 to 1.4 ns more lead at every corner, while THD did not move (runs
+build/vga374_CORNER of a scratch worktree). At 41 um the lead grew by 4.6 ns at typical
+(build/vga41_typ). In the loop the window opens 0.84 degree (1.9 ns) late at typical on the
+extracted tm_ped and 1.23 degree (2.7 ns) late at fast on the schematic, but only 0.10 degree early
+at slow, which more lead would push further. The change therefore waits for loop runs at every
+corner and both ends of the spread.
+
 Design failures
 ---------------
 

@@ -190,6 +190,15 @@ Wire loads in the schematic
 Open items
 ----------
 
+* With the extracted netlist, the operating point of the stability bench's phase loop puts V_OEA at
+  0.067 V with the lower clamp engaged and the fold nodes f1 and f2 at 0.12 V, while the schematic's
+  sits at lock (V_OEA 0.651 V). A .nodeset at the lock values of V_OEA, the clamp and the fold
+  nodes lands in the same state, and the schematic returns to lock from a .nodeset at the
+  extracted state (scratch copies of the typical stability deck in build/stab_ext and
+  build/stab_sch). The phase loop then reads the proportional path alone, and at fast the measure
+  finds no unity crossing. The nine loop runs on the extracted netlist lock, so the fault is in
+  the static state that the bench sets up, and its cause is not found yet.
+
 * The area is 127,389 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
   about 59,000 um2 of MIM, and the 26.9 mm of filter rsil sets the width of the rows.
 * The filter group names follow the schematic of this writing. The script skips a table name that

@@ -92,6 +92,39 @@ fast_1p32V_85C -346.5     1      34.0     1.31       0         0.749     -0.83  
 fast_1p32V_85C -267.8     1      14.8     1.45       12.2      0.738     +0.97       2.5
 ============== ========== ====== ======== ========== ========= ========= =========== ===========
 
+With the extracted tm_ped
+-------------------------
+
+Since cd39ded every bench that holds tm_ped simulates its reduced extraction (layout notes). The
+figures below come from the loop runs of the clean-clone ``.ci/run`` of cd39ded, all nine side by
+side with the rest of CI, so the CPU minutes are about twice those of an idle machine. The other
+cells are schematics.
+
+============== ========== ====== ======== ========== ========= ========= =========== =========== =====
+Corner         xt (ohm)   locked lock (us) residual   settling  power     window skew switch step CPU
+                                           (degree)   (us)      (mW)      (degree)    (V)         (min)
+============== ========== ====== ======== ========== ========= ========= =========== =========== =====
+typ_1p20V_27C  -308.2     1      12.4     0.42       0         0.648     +0.84       2.63        32.9
+typ_1p20V_27C  -346.5     1      10.0     0.49       0         0.652     -0.11       1.96        34.2
+typ_1p20V_27C  -267.8     1      15.6     0.31       0         0.643     +0.66       1.33        33.0
+slow_1p08V_0C  -308.2     1      19.6     0.68       0         0.513     -0.06       3.17        33.3
+slow_1p08V_0C  -346.5     1      25.2     0.74       0         0.517     -0.77       6.22        34.4
+slow_1p08V_0C  -267.8     1      6.0      0.64       0         0.509     -0.05       3.28        30.5
+fast_1p32V_85C -308.2     1      18.0     0.66       0         0.782     +1.63       4.78        29.6
+fast_1p32V_85C -346.5     1      14.8     0.72       0         0.787     +0.65       1.12        35.5
+fast_1p32V_85C -267.8     1      24.4     1.10       0         0.789     +1.31       3.54        34.2
+============== ========== ====== ======== ========== ========= ========= =========== =========== =====
+
+Against the schematic runs of b0233d4 the residual moved by -0.03 to +0.16 degree at typical, rose
+by 0.19 to 0.26 degree at slow and moved by -0.13 to +0.03 degree at fast, and at the nominal
+reactance the window opens 0.33 degree later at typical and 0.40 degree later at fast. residual_phase and function are met at every point. The
+stretch figure of 1 degree is missed at fast at -267.8 ohm (1.10).
+
+With the error amplifier of 6ee93e8 the nominal point gave 0.42, 0.69 and 0.66 degree of residual,
++0.78, -0.06 and +1.55 degrees of window skew and 2.66, 3.31 and 4.90 V of switch step at typical,
+slow and fast (``signoff sim signoff/tonus_match.toml loop --corner CORNER --at xt=-308.2``, runs
+build/loop_CORNER of a worktree of cd39ded with that cell).
+
 Restart
 -------
 

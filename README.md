@@ -47,51 +47,53 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 
 ## Results
 
-Each figure below names the command that made it and says whether it comes from the schematic or
-from the extracted layout of tm_ped. Unless a row says otherwise, the figures are from the
-schematic (transistor-level cells, with tm_ped's estimated wire loads in the runs before 7d7b410).
-The loop, agc and window figures are from the cells of b0233d4, one `signoff sim` run a corner and
-reactance point; the testmode figures are from the cells before the proportional path of tm_ped
-was added (131b56b); stability and hold_droop are from the runs named in doc/notes/ped.rst, on the
-cells of b0233d4. Since 7d7b410 every bench that holds tm_ped simulates its extracted layout, and
-the rows marked "extracted" come from such runs.
+Each figure below names the run that made it and says whether tm_ped was its schematic or its
+extracted layout; every other cell is always its schematic. Rows marked (ext.) come from the
+clean-clone `.ci/run` of cd39ded, the first in which every bench that holds tm_ped simulates its
+reduced extraction (error amplifier before 6ee93e8). The agc rows come from the present error
+amplifier on the schematic of tm_ped (doc/notes/agc.rst). Rows marked (sch.) are older schematic
+runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in the notes.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
-| function_typ: loop locks and holds every C_Error step | 1 | 1 | | | `signoff sim ... loop --corner CORNER --at xt=XT` |
-| function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 | 1, 1 | 1, 1 | same |
-| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 0.32 | 0.46 | 0.66 | same |
-| residual_phase_stretch | ≤ 1 degree (stretch) | 0.32 | 0.46 | 0.66 | same |
-| loop with the extracted tm_ped, xt = −308.2: lock, residual, power, window_skew, switch_step | | locked in 12.4 us, 0.42 degree, 0.648 mW, +0.84 degree, 2.63 V (extracted) | | | `signoff sim ... loop --corner typ_1p20V_27C --at xt=-308.2` |
-| residual at xt = −346.5 and −267.8 (not a row) | | 0.33, 0.34 | 0.48, 0.45 | 0.69, 1.23 | same |
-| settling to 3 degrees after a C_Error step | ≤ 25 us | 0 | 0 | 0 | same |
-| power | ≤ 1.6 mW | 0.647 | 0.512 | 0.781 | same |
-| window_skew (project row), at −346.5, −308.2, −267.8 | ±1 degree | +0.87, +0.51, +0.69 | −0.08, −0.10, +0.09 | +1.64, +1.23, +1.45 | same |
-| switch_step (project row), same points | ≤ 3 V | 2.00, 1.55, 1.47 | 3.26, 3.41, 1.97 | 4.71, 3.51, 3.87 | same |
-| agc_amplitude, 200 down to 63 mV | ±5% | −3.0 to +0.9 | −15.3 to −2.2 | −4.1 to −0.4 | `signoff sim ... agc --corner CORNER` |
-| agc_amplitude, 10 us after 63 back to 200 mV | ±5% | +11.5 | +13.6 | +15.6 | same |
-| ped_offset, mean ± 3σ of 30 samples | ±2 degrees | | −1.03 to −0.17 (63 mV), −0.51 to +0.37 (200 mV), before the proportional path | | `signoff sim ... ped --corner slow_1p08V_0C` |
-| stability, least phase margin | ≥ 45 degrees | 66.6 | 63.5 | 70.9 | `signoff sim ... stability --corner CORNER` |
-| hold_droop (project row), frozen V_OEA leakage | ±1 nA | −0.01 | +0.03 | −0.70 | `signoff sim ... ped_block --corner CORNER` |
-| testmode_code, 100 degree lag | ±1 degree | −0.16 (TPHASE 142) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
-| testmode_duty (project row), threshold from the duty | ±0.5 step | −0.22 to −0.04 | | | same |
-| restart_strobe (project row) | ≤ 25 us | 12.4 (schematic, build/rs_typ) | | | `signoff sim ... restart_strobe --corner typ_1p20V_27C` |
-| restart_gap (project row) | ≤ 25 us | 12.5 (schematic, build/rg_typ) | | | `signoff sim ... restart_gap --corner typ_1p20V_27C` |
+| function_typ: loop locks and holds every C_Error step | 1 | 1 (ext.) | | | `signoff sim ... loop --corner CORNER --at xt=XT` |
+| function: lock at xt = −346.5 and −267.8 ohm | 1 | 1, 1 (ext.) | 1, 1 (ext.) | 1, 1 (ext.) | same |
+| residual_phase, last 5 us of each half-period | ≤ 3 degrees | 0.42 (ext.) | 0.68 (ext.) | 0.66 (ext.) | same |
+| residual_phase_stretch | ≤ 1 degree (stretch) | 0.42 (ext.) | 0.68 (ext.) | 0.66 (ext.) | same |
+| residual at xt = −346.5 and −267.8 (not a row) | | 0.49, 0.31 (ext.) | 0.74, 0.64 (ext.) | 0.72, 1.10 (ext.) | same |
+| settling to 3 degrees after a C_Error step | ≤ 25 us | 0 (ext.) | 0 (ext.) | 0 (ext.) | same |
+| power | ≤ 1.6 mW | 0.648 (ext.) | 0.513 (ext.) | 0.782 (ext.) | same |
+| window_skew (project row), at −346.5, −308.2, −267.8 | ±1 degree | −0.11, +0.84, +0.66 (ext.) | −0.77, −0.06, −0.05 (ext.) | +0.65, +1.63, +1.31 (ext.) | same |
+| switch_step (project row), same points | ≤ 3 V | 1.96, 2.63, 1.33 (ext.) | 6.22, 3.17, 3.28 (ext.) | 1.12, 4.78, 3.54 (ext.) | same |
+| agc_amplitude, 200 down to 63 mV | ±5% | −0.9 to +0.7 (sch.) | −19.7 to +0.7 (sch.) | −1.9 to +1.2 (sch.) | `signoff sim ... agc --corner CORNER` |
+| agc_amplitude, 10 us after 63 back to 200 mV | ±5% | +2.0 (sch.) | +7.2 (sch.) | +2.6 (sch.) | same |
+| ped_offset, mean ± 3σ of 30 samples at 63 and 200 mV | ±2 degrees | | −1.90 to +0.08 (ext.) | | `signoff sim ... ped --corner slow_1p08V_0C` |
+| stability, least phase margin | ≥ 45 degrees | 66.6 (sch.) | 63.5 (sch.) | 70.9 (sch.); no value with the extracted tm_ped (open list) | `signoff sim ... stability --corner CORNER` |
+| hold_droop (project row), frozen V_OEA leakage | ±1 nA | | | −0.80 (ext., the largest of three) | `signoff sim ... ped_block --corner CORNER` |
+| testmode_code, 100 degree lag | ±1 degree | −0.16 (ext.) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
+| testmode_duty (project row), threshold from the duty | ±0.5 step | −0.24 to −0.08 (ext.) | | | same |
+| restart_strobe (project row) | ≤ 25 us | 4.1 (ext.) | | | `signoff sim ... restart_strobe --corner typ_1p20V_27C` |
+| restart_gap (project row) | ≤ 25 us | 11.8 (ext.) | | | `signoff sim ... restart_gap --corner typ_1p20V_27C` |
 
 With the proportional path of its own, the loop gain is near 280 krad/s, twice the tank's envelope
-pole. At xt = −308.2 ohm the error after a C_Error step peaks at 1.75 to 1.95 degrees at typical,
-1.67 to 2.13 at slow and 1.44 to 2.18 at fast, against 2.9 before, and is 0.03 to 0.68 degree 25 us
-after the step (cycle errors of tools/loop_phase.py read from the same loop runs). The loop locks from power-up in 12.4 us at typical and 18.8 us at slow (xt = −308.2 ohm).
-A loop run takes 16 to 20.5 CPU minutes here, nine runs side by side; its budget is counted in
-Newton iterations (doc/runtime.rst). The window now opens late at fast and the switch closes on up
-to 4.7 V there, so the window and switch-step rows stand in the open list. The AGC has not settled
-10 us after the sense steps back up to 200 mV at any corner, which agc_amplitude now shows.
+pole. On the schematic of b0233d4 the error after a C_Error step peaked at 1.44 to 2.18 degrees
+over the corners at xt = −308.2 ohm and was 0.03 to 0.68 degree 25 us after the step (cycle errors
+of tools/loop_phase.py). With the extracted tm_ped the loop locks from power-up in 12.4 us at
+typical, 19.6 us at slow and 18.0 us at fast (xt = −308.2 ohm). A typical loop run takes 616,135
+Newton iterations, inside the budget of 700,000 (doc/runtime.rst). The window opens late at fast
+and the switch closes on up to 6.2 V, so the window and switch-step rows stand in the open list.
+The AGC settles within 5 us at typical and fast with the present error amplifier, but not at slow,
+where the VGA's gain law goes flat (agc_amplitude and agc_tau in the open list). With the extracted
+tm_ped the stability bench's phase loop finds a wrong operating point, with V_OEA on its lower
+clamp, so the stability row stands in the open list (signoff/pending says what was tried).
 
 The drawn core, tm_ped, is 1472.5 by 86.5 um (127,389 um2, `signoff run signoff/tm_ped.toml`), DRC
 clean and matched by LVS, with its picture in doc/tm_ped_layout.png. `make core-pex` reduces
 Magic's extraction (couplings under 1 fF lumped to ground, serpentine legs merged) to the netlist
 that every bench holding tm_ped simulates (doc/notes/layout.rst). On it the detector offset of
-ped_lock is −0.20, −0.02 and −0.20 degree at typical, slow and fast (extracted). The rows not listed here (the model, its agreement with the transistors, the
+ped_lock is −0.20, −0.02 and −0.20 degree at typical, slow and fast (extracted).
+
+The rows not listed here (the model, its agreement with the transistors, the
 logic flow) are not built yet and stand in signoff/pending.
 
 ## Use

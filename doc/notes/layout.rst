@@ -196,8 +196,13 @@ Open items
   nodes lands in the same state, and the schematic returns to lock from a .nodeset at the
   extracted state (scratch copies of the typical stability deck in build/stab_ext and
   build/stab_sch). The phase loop then reads the proportional path alone, and at fast the measure
-  finds no unity crossing. The nine loop runs on the extracted netlist lock, so the fault is in
-  the static state that the bench sets up, and its cause is not found yet.
+  finds no unity crossing. The nine loop runs on the extracted netlist lock, because RSTN presets
+  V_OEA above vcm at start. The node voltages of that state point to a latch of the lower clamp.
+  Its sink XCL9 (twice the tail) collapses f1, the input pair then runs in triode and drains f2
+  through ot, so the cascode XOI7 and the mirror XOI9 are both off and V_OEA is driven by nothing
+  while it stays under vcm. A transient of the same deck from the lock values with ``uic`` fell
+  into it within 10 us. The clamp should act on V_OEA without starving the fold, which needs a
+  new sizing of the clamp and its loop runs.
 
 * The area is 127,389 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
   about 59,000 um2 of MIM, and the 26.9 mm of filter rsil sets the width of the rows.

@@ -223,6 +223,15 @@ Open items
   stays at 281 to 291 krad/s. An integrating capacitor of 31 pF with R_s raised by the same ratio
   would bring fast to 250 krad/s and keep the zero on the pole. It was not run.
 * The clamps overshoot by 7 to 16 mV, the comparator offset and its inverter threshold.
+* The lower clamp can latch. Its switch XCL8 drains twice the tail current from f1 while V_OEA is
+  under vcm. If the input pair is then steered towards f1 (pf2 above vcm), f1 collapses, XOI1 runs
+  in triode and, through ot, XOI2 drains f2 as well. The cascode XOI7 and the mirror XOI9 are then
+  both off and nothing drives V_OEA up again. The stability bench on the extracted tm_ped settles
+  in that state (V_OEA 0.067 V, f1 and f2 at 0.12 V, layout notes), and it would explain the
+  crossing where V_OEA sat on its lower clamp with a 10 degree error. A clamp that pulls the mirror
+  gate om to VSS, as the freeze does, stops XOI9 without starving the fold, because XOI6 then holds
+  f1 near pc plus its Vsg. The upper clamp drains f2 the same way and may latch when pf2 is under
+  vcm. Neither change has been run.
 * The hold trips after 1.3 to 1.6 us instead of 2 us.
 * The leakage at fast, 85 C is 0.7 to 0.8 nA, inside 1 nA. Between two versions of the follower
   it scaled with the gate area of the follower input XBU1 (20 um2), so that gate leakage is the

@@ -85,7 +85,9 @@ and the switch closes on up to 6.2 V, so the window and switch-step rows stand i
 The AGC settles within 5 us at typical and fast with the present error amplifier, but not at slow,
 where the VGA's gain law goes flat (agc_amplitude and agc_tau in the open list). With the extracted
 tm_ped the stability bench's phase loop finds a wrong operating point, with V_OEA on its lower
-clamp, so the stability row stands in the open list (signoff/pending says what was tried).
+clamp, so the stability row stands in the open list. The node voltages there point to a latch of
+the lower clamp, which starves the integrator's fold while V_OEA is under vcm (doc/notes/layout.rst,
+open items).
 
 The drawn core, tm_ped, is 1472.5 by 86.5 um (127,389 um2, `signoff run signoff/tm_ped.toml`), DRC
 clean and matched by LVS, with its picture in doc/tm_ped_layout.png. `make core-pex` reduces

@@ -103,8 +103,7 @@ XCL4 clb cla VDD VDD sg13_lv_pmos w=1u l=1u $ high while V_OEA is above vcm
 XCL5 clt ntg VSS VSS sg13_lv_nmos w=0.5u l=12u $ tail about 0.35 uA
 XCL6 cln clb VSS VSS sg13_lv_nmos w=0.5u l=1u $ weak NMOS lifts the inverter threshold
 XCL7 cln clb VDD VDD sg13_lv_pmos w=1u l=0.13u $ inverter
-XCL8 f1 cln cls VSS sg13_lv_nmos w=0.5u l=0.13u $ clamp switch
-XCL9 cls ntg VSS VSS sg13_lv_nmos w=1u l=12u $ twice the tail, more than the fold current
+XCL8 om cln VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ clamp switch, stops the mirror as the freeze does
 
 * preset to mid-range while RSTN is low
 XRS1 rstb RSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ reset inverter

@@ -33,7 +33,7 @@ GROUPS = [
               "ntap", "XOA2", "XOA4"]),
     ("clamp_high", ["ptap", "XCH1", "XCH2", "XCH6", "XCH8", "XCH5", "ptap", "XCH9",
                     "ntap", "XCH3", "XCH4", "XCH7"]),
-    ("clamp_low", ["ptap", "XCL1", "XCL2", "XCL6", "XCL8", "XCL5", "ptap", "XCL9",
+    ("clamp_low", ["ptap", "XCL1", "XCL2", "XCL6", "XCL8", "XCL5", "ptap",
                    "ntap", "XCL3", "XCL4", "XCL7"]),
     ("reset", ["ptap", "XRS1", "XRS3", "ntap", "XRS2", "XRS4"]),
     ("ota", ["ptap", "XOI1 XOI2 DTABTBATABTBATD", "XOI8 XOI9 DTATBTD", "XOI3", "ptap",

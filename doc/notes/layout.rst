@@ -25,17 +25,17 @@ The cell is one long strip with a routing channel along its middle.
 Region         Height (um)  Contents
 ============== ============ ==================================================================
 Lower row      0 to 18.8    NMOS devices, ptap1 ties, the drive RC resistors (18 um legs)
-Channel        20.3 to 32.9 21 horizontal Metal3 tracks at a 0.6 um pitch
-Upper row      34.4 to 86.5 PMOS devices in NWell runs with ntap1 ties, the filter resistors
+Channel        20.3 to 32.3 20 horizontal Metal3 tracks at a 0.6 um pitch
+Upper row      33.8 to 85.9 PMOS devices in NWell runs with ntap1 ties, the filter resistors
                             (50 um legs)
-Capacitor tier 20.3 to 79.2 every cap_cmim, on Metal5 and TopMetal1 over the channel and the
+Capacitor tier from 20.3    every cap_cmim, on Metal5 and TopMetal1 over the channel and the
                             upper row, from x = 105.5 um on
 ============== ============ ==================================================================
 
 The groups follow the signal from left to right: sense slicer, drive slicer, complements, XNOR and
 its output drivers, output buffers, timers, filter resistors, drive RC, freeze logic, OTA bias,
 clamps, reset, OTA, proportional path and follower. With the schematic of this writing the cell is
-1472.5 um by 86.5 um, and the filter resistors alone take 658 um of the width.
+1458.3 um by 85.9 um, and the filter resistors alone take 658 um of the width.
 
 Every device terminal reaches the channel on a straight vertical stub: Metal2 from the lower row,
 Metal4 from the upper row and from the capacitors. Each net has one Metal3 track segment from its
@@ -79,10 +79,10 @@ units' width from the schematic value each time the script runs.
 Extracted netlist
 -----------------
 
-Magic's netlist of the present layout holds 5219 capacitors and 576 rsil legs, one for each leg of
+Magic's netlist of the present layout holds 5205 capacitors and 576 rsil legs, one for each leg of
 the serpentines. Simulated as it stands, it is slow and at fast it does not converge. The ped_lock
 run at typical took 833 CPU seconds against 14 s on the schematic for the same number of
-iterations, because the 3792 couplings under 1 fF between signal nets, mostly where stubs cross
+iterations, because the 3784 couplings under 1 fF between signal nets, mostly where stubs cross
 tracks, fill the LU factors. At fast, 1.32 V and 85 C, the operating point failed in gmin and source
 stepping on the long chains of legs (singular matrix at inner serpentine nets).
 
@@ -90,14 +90,14 @@ stepping on the long chains of legs (singular matrix at inner serpentine nets).
 
 * Every coupling under 1 fF becomes a capacitor of the same value to VSS at each of its nets. This
   is exact for a quiet neighbour and low by up to the coupling for a neighbour that switches the
-  other way. The 206 couplings of 1 fF and more are kept.
+  other way. The 201 couplings of 1 fF and more are kept.
 * Two legs of one width that meet at a net which nothing else touches but grounded capacitors are
   merged into one rsil of their summed length, and the capacitance of that net is shared between
   the two ends. Every net that the schematic names is kept, so probes still find their nodes. The
   576 legs become 11 resistors, one for each resistor of the schematic after LVS merges XRP4/XRP5
   and XRG1/XRG2 at their unnamed middle nets, and the lengths agree within 0.01%.
 
-The reduced netlist holds 862 capacitors with 7557 fF, against 6977 fF in Magic's, because each
+The reduced netlist holds 856 capacitors with 7489 fF, against 6911 fF in Magic's, because each
 lumped coupling counts at both nets. signoff's pex check matches it against the schematic. It is
 the netlist named by ``extracted`` in signoff/tm_ped.toml and in the tm_ped entry of
 signoff/tonus_match.toml, so every bench that holds tm_ped simulates the drawn core.
@@ -113,8 +113,8 @@ Check                            Result                                    Comma
 ================================ ========================================= ==============================================
 DRC (kit deck)                   0 errors                                  ``signoff run signoff/tm_ped.toml --only drc``
 LVS                              match                                     ``make lvs``
-Extraction                       match, 7557 fF in the reduced netlist     ``make core-pex``, pex check of ``signoff run``
-Area                             127,389 um2                               ``make lvs``
+Extraction                       match, 7489 fF in the reduced netlist     ``make core-pex``, pex check of ``signoff run``
+Area                             125,290 um2                               ``make lvs``
 ================================ ========================================= ==============================================
 
 The project row of signoff/tm_ped.toml, xorq_offset, reads benches/ped_lock.sp. The bench holds
@@ -127,12 +127,12 @@ Netlist                     Typical      Slow         Fast         Runs
 =========================== ============ ============ ============ ===================================
 Schematic (``--schematic``) −0.425 deg   −0.361 deg   −0.367 deg   lock_sch_typ, lock_sch_slow,
                                                                    lock_sch_fast
-Extracted, reduced          −0.204 deg   −0.015 deg   −0.200 deg   lock_red_typ, lock_red_slow,
-                                                                   lock_red_fast
+Extracted, reduced          −0.212 deg   −0.024 deg   −0.208 deg   lock_typ, lock_slow, lock_fast
 =========================== ============ ============ ============ ===================================
 
-The limit is ±2 degrees. The typical extracted run took 11,070 transient iterations and 10.2 s of
-analysis, against 7.1 s for the schematic.
+The limit is ±2 degrees. On the layout of e335b69, before the lower clamp was changed, the same
+runs gave −0.204, −0.015 and −0.200 degree, and the typical one took 11,070 transient iterations
+and 10.2 s of analysis, against 7.1 s for the schematic.
 
 The extracted slicer nets agree within 0.3 fF (sa3 24.8 fF, da3 25.1 fF). s and d carry 45.6 and
 50.0 fF, since d also reaches XHR1, and sn and dn 33.9 and 38.3 fF.
@@ -187,24 +187,18 @@ Wire loads in the schematic
   could stand in the loop, and LVS refuses them as ideal elements. Fix: they left the schematic
   once every bench simulated the reduced extraction.
 
+Latched lower clamp in the stability bench
+  Cause: with the extracted netlist, the operating point of the stability bench's phase loop put
+  V_OEA at 0.067 V with the lower clamp engaged and the fold nodes f1 and f2 at 0.12 V, also from
+  a .nodeset at the lock values, while the schematic's sat at lock. The clamp latched (ped notes).
+  The phase loop then read the proportional path alone, and at fast the measure found no unity
+  crossing (clean-clone run of cd39ded). Fix: the lower clamp pulls the mirror gate to VSS. The
+  bench then finds lock at every corner with the extracted netlist.
+
 Open items
 ----------
 
-* With the extracted netlist, the operating point of the stability bench's phase loop puts V_OEA at
-  0.067 V with the lower clamp engaged and the fold nodes f1 and f2 at 0.12 V, while the schematic's
-  sits at lock (V_OEA 0.651 V). A .nodeset at the lock values of V_OEA, the clamp and the fold
-  nodes lands in the same state, and the schematic returns to lock from a .nodeset at the
-  extracted state (scratch copies of the typical stability deck in build/stab_ext and
-  build/stab_sch). The phase loop then reads the proportional path alone, and at fast the measure
-  finds no unity crossing. The nine loop runs on the extracted netlist lock, because RSTN presets
-  V_OEA above vcm at start. The node voltages of that state point to a latch of the lower clamp.
-  Its sink XCL9 (twice the tail) collapses f1, the input pair then runs in triode and drains f2
-  through ot, so the cascode XOI7 and the mirror XOI9 are both off and V_OEA is driven by nothing
-  while it stays under vcm. A transient of the same deck from the lock values with ``uic`` fell
-  into it within 10 us. The clamp should act on V_OEA without starving the fold, which needs a
-  new sizing of the clamp and its loop runs.
-
-* The area is 127,389 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
+* The area is 125,290 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
   about 59,000 um2 of MIM, and the 26.9 mm of filter rsil sets the width of the rows.
 * The filter group names follow the schematic of this writing. The script skips a table name that
   is gone and lists every schematic device it does not place, so a renamed device shows up at once.

@@ -39,9 +39,10 @@ and τ_z = τ. doc/notes/loop.rst lists each factor as measured. A 2 pF capacito
 and the V_TH load, is the last ripple pole. The offsets of gm2 and of the follower only shift V_OEA,
 since the integrator holds the detector average on vcm.
 
-Two comparators clamp V_OEA to vcm .. vhi. Each drains the fold current on the side that would push
-V_OEA further, through an inverter and a switch, so no clamp device touches V_OEA and the ladder taps
-see only gates.
+Two comparators clamp V_OEA to vcm .. vhi, each through an inverter and a switch, so no clamp device
+touches V_OEA and the ladder taps see only gates. Above vhi the switch drains the fold current on
+f2. Below vcm it grounds the mirror gate om, as the freeze does, so XOI7 lifts V_OEA while the fold
+keeps its current.
 
 Freeze turns the PMOS cascodes off (pc to VDD), grounds the mirror gate and cuts the clamp bias. The
 input pair and the sources keep running into the fold nodes, so the OTA restarts within the cascode
@@ -223,15 +224,9 @@ Open items
   stays at 281 to 291 krad/s. An integrating capacitor of 31 pF with R_s raised by the same ratio
   would bring fast to 250 krad/s and keep the zero on the pole. It was not run.
 * The clamps overshoot by 7 to 16 mV, the comparator offset and its inverter threshold.
-* The lower clamp can latch. Its switch XCL8 drains twice the tail current from f1 while V_OEA is
-  under vcm. If the input pair is then steered towards f1 (pf2 above vcm), f1 collapses, XOI1 runs
-  in triode and, through ot, XOI2 drains f2 as well. The cascode XOI7 and the mirror XOI9 are then
-  both off and nothing drives V_OEA up again. The stability bench on the extracted tm_ped settles
-  in that state (V_OEA 0.067 V, f1 and f2 at 0.12 V, layout notes), and it would explain the
-  crossing where V_OEA sat on its lower clamp with a 10 degree error. A clamp that pulls the mirror
-  gate om to VSS, as the freeze does, stops XOI9 without starving the fold, because XOI6 then holds
-  f1 near pc plus its Vsg. The upper clamp drains f2 the same way and may latch when pf2 is under
-  vcm. Neither change has been run.
+* The upper clamp drains f2 with twice the tail current, as the lower clamp did before it was
+  changed (design failures), and may latch the same way when pf2 is under vcm. That case has not
+  been run.
 * The hold trips after 1.3 to 1.6 us instead of 2 us.
 * The leakage at fast, 85 C is 0.7 to 0.8 nA, inside 1 nA. Between two versions of the follower
   it scaled with the gate area of the follower input XBU1 (20 um2), so that gate leakage is the
@@ -245,6 +240,19 @@ Design failures
 ---------------
 
 Each item gives the cause and the fix that is now in the cell or bench.
+
+Latch of the lower clamp
+    Cause: the clamp switch XCL8 drained twice the tail current from f1 while V_OEA was under vcm.
+    With the input pair steered towards f1 (pf2 above vcm), f1 collapsed, XOI1 ran in triode and,
+    through ot, XOI2 drained f2 as well, so the cascode XOI7 and the mirror XOI9 were both off and
+    nothing drove V_OEA up again. The stability bench on the extracted tm_ped settled there (V_OEA
+    0.067 V, f1 and f2 at 0.12 V) at every corner, and it would explain the crossing where V_OEA sat
+    on its lower clamp with a 10 degree error. Fix: XCL8 pulls the mirror gate om to VSS, as the
+    freeze does, and its current sink XCL9 is gone. XOI9 then stops while XOI6 holds f1 near pc plus
+    its Vsg, so the fold keeps its current and XOI7 lifts V_OEA. With the extracted netlist the
+    stability bench found lock at every corner: phase margins 66.3, 63.1 and 65.3 degrees at K and
+    50.3, 46.0 and 54.6 at 1.6 K (typical, slow, fast; ``signoff sim signoff/tonus_match.toml
+    stability --corner CORNER --out build/stab_CORNER`` in a worktree of e335b69 with the change).
 
 Clamp switches conducted in normal operation
     The 5-transistor comparator output cannot fall below its tail node, about 0.43 V, so the clamp

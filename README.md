@@ -51,7 +51,8 @@ Each figure below names the run that made it and says whether tm_ped was its sch
 extracted layout; every other cell is always its schematic. Rows marked (ext.) come from the
 clean-clone `.ci/run` of cd39ded, the first in which every bench that holds tm_ped simulates its
 reduced extraction (error amplifier before 6ee93e8). The agc rows come from the present error
-amplifier on the schematic of tm_ped (doc/notes/agc.rst). Rows marked (sch.) are older schematic
+amplifier on the schematic of tm_ped (doc/notes/agc.rst). Rows marked (ext., present cells) come
+from `signoff sim` runs of the present cells with the extracted tm_ped, named in the notes. Rows marked (sch.) are older schematic
 runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in the notes.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
@@ -68,7 +69,7 @@ runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in th
 | agc_amplitude, 200 down to 63 mV | ±5% | −0.9 to +0.7 (sch.) | −19.7 to +0.7 (sch.) | −1.9 to +1.2 (sch.) | `signoff sim ... agc --corner CORNER` |
 | agc_amplitude, 10 us after 63 back to 200 mV | ±5% | +2.0 (sch.) | +7.2 (sch.) | +2.6 (sch.) | same |
 | ped_offset, mean ± 3σ of 30 samples at 63 and 200 mV | ±2 degrees | | −1.90 to +0.08 (ext.) | | `signoff sim ... ped --corner slow_1p08V_0C` |
-| stability, least phase margin | ≥ 45 degrees | 66.6 (sch.) | 63.5 (sch.) | 70.9 (sch.); no value with the extracted tm_ped (open list) | `signoff sim ... stability --corner CORNER` |
+| stability, least phase margin | ≥ 45 degrees | 66.3 (ext., present cells) | 63.1 (ext., present cells) | 65.3 (ext., present cells) | `signoff sim ... stability --corner CORNER` |
 | hold_droop (project row), frozen V_OEA leakage | ±1 nA | | | −0.80 (ext., the largest of three) | `signoff sim ... ped_block --corner CORNER` |
 | testmode_code, 100 degree lag | ±1 degree | −0.16 (ext.) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
 | testmode_duty (project row), threshold from the duty | ±0.5 step | −0.24 to −0.08 (ext.) | | | same |
@@ -84,16 +85,15 @@ Newton iterations, inside the budget of 700,000 (doc/runtime.rst). The window op
 and the switch closes on up to 6.2 V, so the window and switch-step rows stand in the open list.
 The AGC settles within 5 us at typical and fast with the present error amplifier, but not at slow,
 where the VGA's gain law goes flat (agc_amplitude and agc_tau in the open list). With the extracted
-tm_ped the stability bench's phase loop finds a wrong operating point, with V_OEA on its lower
-clamp, so the stability row stands in the open list. The node voltages there point to a latch of
-the lower clamp, which starves the integrator's fold while V_OEA is under vcm (doc/notes/layout.rst,
-open items).
+tm_ped the stability bench first found V_OEA latched on its lower clamp, which starved the
+integrator's fold while V_OEA was under vcm. The lower clamp now grounds the mirror gate instead,
+and the bench finds lock at every corner (doc/notes/ped.rst, design failures).
 
-The drawn core, tm_ped, is 1472.5 by 86.5 um (127,389 um2, `signoff run signoff/tm_ped.toml`), DRC
+The drawn core, tm_ped, is 1458.3 by 85.9 um (125,290 um2, `signoff run signoff/tm_ped.toml`), DRC
 clean and matched by LVS, with its picture in doc/tm_ped_layout.png. `make core-pex` reduces
 Magic's extraction (couplings under 1 fF lumped to ground, serpentine legs merged) to the netlist
 that every bench holding tm_ped simulates (doc/notes/layout.rst). On it the detector offset of
-ped_lock is −0.20, −0.02 and −0.20 degree at typical, slow and fast (extracted).
+ped_lock is −0.21, −0.02 and −0.21 degree at typical, slow and fast (extracted).
 
 The rows not listed here (the model, its agreement with the transistors, the
 logic flow) are not built yet and stand in signoff/pending.

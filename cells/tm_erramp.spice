@@ -20,23 +20,18 @@ XB12 phwl phwm VDD VDD sg13_lv_pmos w=1u l=0.13u $ delay stage
 * so the charge XS2 leaves on cb cancels the charge XS4 takes from the summing node.
 XS1 ct phrl pk VDD sg13_lv_pmos w=1u l=0.5u $ PMOS conducts at vrefa on 1.08 V, opens late
 XS2 cb phrb pkref VDD sg13_lv_pmos w=1u l=0.5u $ equal to XS4, opens early
-XS3 ct phwl vt VDD sg13_lv_pmos w=1u l=0.5u $ equal to XS1, opens late
+XS3 ct phwl vr VDD sg13_lv_pmos w=1u l=0.5u $ equal to XS1, opens late
 XS4 cb phwb vg VDD sg13_lv_pmos w=1u l=0.5u $ equal to XS2, opens early
 XCS ct cb cap_cmim w=18.3u l=18.3u $ 0.5 pF, C_s
 
-* references held from pkref
+* reference held from pkref
 * The summing node sits at pkref rather than vcm, so the cb parasitics carry no charge at lock.
-* The top plate goes to its own copy (vt). On vr, its charge lifted the op amp reference by the
-* whole error during phw, so the peak was written at twice the step and the loop rang.
 XS5 vr phrb pkref VDD sg13_lv_pmos w=1u l=0.5u $ same switch as XS2
 XCR vr VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF, holds the reference through phw
-XS6 vt phrb pkref VDD sg13_lv_pmos w=1u l=0.5u $ same switch as XS5
-XCT vt VSS cap_cmim w=18.3u l=18.3u $ 0.5 pF, takes the top-plate charge, halves the transfer
-XS7 vt phwm vt VDD sg13_lv_pmos w=0.75u l=0.5u $ dummy, returns the channel charge XS3 takes from vt
 
 * integrating capacitor
 * Hold the step near half of pk - pkref a period, because the VGA slope reaches 2 V/V near lock.
-XCI vg vctrl cap_cmim w=12.9u l=12.9u $ 0.25 pF, C_s/C_i = 2 against the halving on XCT
+XCI vg vctrl cap_cmim w=18.3u l=18.3u $ 0.5 pF, C_s/C_i = 1
 
 * op amp
 XRL vg vgi VSS rsil w=1u l=1u $ 25 ohm link, loop-gain injection point of the testbenches
@@ -53,7 +48,6 @@ XCC az vctrl cap_cmim w=18.3u l=18.3u $ 0.5 pF Miller capacitor, unity gain near
 * wire loads
 XW1 ct VSS cparasitic c=2f
 XW2 cb VSS cparasitic c=2f
-XW5 vt VSS cparasitic c=2f
 XW3 vg VSS cparasitic c=5f
 XW4 ax VSS cparasitic c=5f
 .ends tm_erramp

@@ -4,6 +4,13 @@ AGC detector and error amplifier (tm_peak, tm_erramp)
 Design
 ------
 
+The held top-plate reference vt described below (XS6, XCT, XS7, with C_i at 0.25 pF) was taken
+out of cells/tm_erramp.spice again, which is back at the cell of cd39ded. Together with the lower
+V_OEA clamp of d2a039f it stopped the loop at xt = −346.5 ohm, typical, at 116.2 us on 'timestep
+too small' at node vmid (clean-clone CI of d2a039f), while each change alone let that run finish
+(0.47 and 0.49 degree of residual). The figures below with vt are from the schematic runs named
+there, and the cause of the stop is not found yet.
+
 tm_peak turns the sense slicer's square (sq_s) into two non-overlapping phases.
 phw follows sq_s high and phr follows sq_s low, each delayed by a 10 ns rsil/cmim
 RC, so a 10 ns gap separates them. The gap that follows phr and precedes phw

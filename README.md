@@ -50,8 +50,9 @@ tonus-match is a 1.2 V transistor-level mixed-signal IP on IHP SG13G2 that keeps
 Each figure below names the run that made it and says whether tm_ped was its schematic or its
 extracted layout; every other cell is always its schematic. Rows marked (ext.) come from the
 clean-clone `.ci/run` of cd39ded, the first in which every bench that holds tm_ped simulates its
-reduced extraction (error amplifier before 6ee93e8). The agc rows come from the present error
-amplifier on the schematic of tm_ped (doc/notes/agc.rst). Rows marked (ext., present cells) come
+reduced extraction (error amplifier before 6ee93e8). The agc rows come from the error amplifier of
+6ee93e8 on the schematic of tm_ped, which was taken out again (doc/notes/agc.rst); with the present
+cells agc_amplitude reads up to 17.6% at fast (ext., clean-clone run of cd39ded). Rows marked (ext., present cells) come
 from `signoff sim` runs of the present cells with the extracted tm_ped, named in the notes. Rows marked (sch.) are older schematic
 runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in the notes.
 
@@ -83,8 +84,9 @@ of tools/loop_phase.py). With the extracted tm_ped the loop locks from power-up 
 typical, 19.6 us at slow and 18.0 us at fast (xt = −308.2 ohm). A typical loop run takes 616,135
 Newton iterations, inside the budget of 700,000 (doc/runtime.rst). The window opens late at fast
 and the switch closes on up to 6.2 V, so the window and switch-step rows stand in the open list.
-The AGC settles within 5 us at typical and fast with the present error amplifier, but not at slow,
-where the VGA's gain law goes flat (agc_amplitude and agc_tau in the open list). With the extracted
+The AGC does not settle within 5 us at every level and corner (agc_amplitude and agc_tau in the
+open list). An error amplifier that met both at typical and fast was taken out again, because with
+the new lower clamp it stopped one loop run (doc/notes/agc.rst). With the extracted
 tm_ped the stability bench first found V_OEA latched on its lower clamp, which starved the
 integrator's fold while V_OEA was under vcm. The lower clamp now grounds the mirror gate instead,
 and the bench finds lock at every corner (doc/notes/ped.rst, design failures).

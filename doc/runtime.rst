@@ -233,3 +233,9 @@ A clean-clone ``.ci/run`` of 0747339 (HOME empty) took 83 minutes of wall time a
 and other runs shared the 8 cores with it, so both figures are high. The loop runs inside it cost
 about 28 CPU minutes each against 16 to 20.5 when nine ran side by side alone, and the longest
 single runs were the loop at fast and the two restart benches.
+
+With the extracted tm_ped in every bench, a clean-clone ``.ci/run`` of cd39ded took 80 minutes of
+wall time and 377 CPU minutes, with three to four other runs beside it for most of the time, and
+one of d2a039f took 58 minutes and 345 CPU minutes with nothing else running. Its loop runs took
+about 30 CPU minutes each, nine on eight cores, and the three long runs at the end (restart_strobe,
+restart_gap and testmode) about 22 CPU minutes each.

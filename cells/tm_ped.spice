@@ -85,8 +85,9 @@ XOI9 oea om VSS VSS sg13_lv_nmos w=0.5u l=20u $ matched to XOI8
 XCI oea VSS cap_cmim w=155u l=155u $ 36 pF, gm/C near 138e3 rad/s puts K near 280 krad/s
 
 * V_OEA clamps
-* Each comparator drains the fold current on the side that would move V_OEA out of range. An inverter
-* follows the comparator because the comparator output cannot fall below its tail node.
+* Above vhi the switch drains the fold current on f2. Below vcm it grounds the mirror gate instead,
+* because draining f1 there collapsed both fold nodes and left V_OEA undriven. An inverter follows
+* each comparator because the comparator output cannot fall below its tail node.
 XCH1 cha oea cht VSS sg13_lv_nmos w=1u l=1u $ comparator pair at mid-rail
 XCH2 chb vhi cht VSS sg13_lv_nmos w=1u l=1u $ gate only, no DC current from the tap
 XCH3 chb chb VDD VDD sg13_lv_pmos w=1u l=1u $ mirror diode on the reference side

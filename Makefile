@@ -10,7 +10,7 @@ CROSSINGS := slow_1p08V_0C:1.08:85 slow_1p08V_0C:1.32:0 slow_1p08V_0C:1.32:85 \
   fast_1p32V_85C:1.08:0 fast_1p32V_85C:1.08:85 fast_1p32V_85C:1.32:0
 BLOCK_BENCHES := vga vga_cm peak erramp pwm tdac ped_block stability agc
 
-.PHONY: typ corners crossings mc testmode logic agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped_block pytest test signoff pending clean
+.PHONY: typ corners crossings mc ped-passives testmode logic agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped_block pytest test signoff pending clean
 
 typ:
 	$(SIM) loop --corner $(TYP)
@@ -50,6 +50,10 @@ logic:
 agc ped stability restart_strobe restart_gap pwm tdac vga vga_cm peak erramp ped_block:
 	$(SIM) $@ --corner $(TYP)
 
+# the detector's mismatch sets with slow transistors and the passives at their best case
+ped-passives:
+	signoff sim signoff/ped_passives.toml ped
+
 # drawn core: the GDS, its DRC and LVS through signoff, and the extracted netlist
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -78,13 +82,17 @@ pytest:
 
 test: pytest signoff
 
-# the models configuration and the drawn core side by side; the core's log follows the main one
+# the models configuration, the drawn core and the passives case side by side; their logs follow the
+# main one
 signoff: core-pex
 	@mkdir -p build; status=0; \
 	signoff run signoff/tm_ped.toml > build/tm_ped_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/ped_passives.toml > build/ped_passives_signoff.log 2>&1 & passives=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$core || status=$$?; \
+	wait $$passives || status=$$?; \
 	echo "== signoff run signoff/tm_ped.toml"; cat build/tm_ped_signoff.log; \
+	echo "== signoff run signoff/ped_passives.toml"; cat build/ped_passives_signoff.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan by hand calculation. A second reading of the plan added three cases (11 to 13), and a review of the closed loop with measurements of it added cases 14 to 19. The table gives each failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item is on the open list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan by hand calculation. A second reading of the plan added three cases (11 to 13), and a review of the closed loop with measurements of it added cases 14 to 19. A run of slow transistors with best-case passives added case 20. The table gives each failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item is on the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - a logic fault could pass
      - Check TDONE's exact cycle and an exact count for a known XORQ pattern.
      - logic bench, exact window case: copies with a window of 1023 or 1025 cycles fail it (testmode notes)
+   * - 20
+     - Slow transistors with rsil and MIM at best case shorten the drive-pin RC, so the detector null at 63 mV falls to −1.7 degrees.
+     - misses ped_offset
+     - None in the cell yet; the fixes tried are in the ped notes.
+     - row ped_offset_rc_bcs of signoff/ped_passives.toml (listed as pending)

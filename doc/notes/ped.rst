@@ -205,6 +205,28 @@ gm2 output (build/ped_gain/stab4_CORNER).
 Open items
 ----------
 
+* With slow transistors and best-case rsil and MIM the drive-pin RC loses about 38% of its delay
+  while the sense slicer stays as slow, and the nominal null at 63 mV moves from −1.30 to −1.70
+  degrees on the extracted cell (a copy of the ped deck with nominal models). The row
+  ped_offset_rc_bcs of signoff/ped_passives.toml holds the case. Four fixes were tried, none yet
+  in the cell:
+
+  * A resistive divider that handed the drive slicer 1/20, 1/13 or 1/10 of the drive removed the
+    passive dependence, but sigma rose to 1.05, 0.93 and 0.56 degree in 8 samples at 63 mV, since
+    the small overdrive made the drive delay follow the slicer's own offset.
+  * A self-biased inverter on sa3 with a buffered output shortened the sense delay by about 1 ns
+    at typical and fast but 0.3 ns at slow, where the squaring inverter barely conducts at its
+    threshold. Two- and three-stage preamplifiers ahead of the slicer, with triode or rsil loads,
+    gained under 1 ns at slow. Both ran on a copy of the slicers in a bench of their own.
+  * Three loaded inverters after the drive slicer in place of the RC (0.5/1 um, each loading its
+    output with the gates of a 3.5 um by 2 um NMOS and PMOS pair) met both ped rows: −1.13 to
+    +0.81 degrees in 30 samples at both amplitudes and passive corners, sigma 0.18, and the null
+    0.02 degree apart between the passive corners at slow. With them the fast loop run at xt
+    −308.2 stopped at 72 us on a time step too small at ibias until the bench's IBIAS source got
+    a 0.5 pF pin capacitance, and the run at −346.5 then stopped at 48.2 us at vmid. Without the
+    RC the drive slicer's gates sit on the pins, and the loop bench ties DRIVE_N to vmid, which is
+    the first thing to look at.
+
 * The delay mismatch at 200 mV is −0.5 to −0.7 ns against 0.25 ns. The drive RC is a fixed delay,
   while the sense delay grows by 0.5 to 0.9 ns from 200 to 63 mV. The RC is set to balance the
   two amplitudes at the slow corner, which binds the ped_offset row. A faster slicer (resistively

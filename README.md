@@ -70,6 +70,7 @@ runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in th
 | agc_amplitude, 200 down to 63 mV | ±5% | −0.9 to +0.7 (sch.) | −19.7 to +0.7 (sch.) | −1.9 to +1.2 (sch.) | `signoff sim ... agc --corner CORNER` |
 | agc_amplitude, 10 us after 63 back to 200 mV | ±5% | +2.0 (sch.) | +7.2 (sch.) | +2.6 (sch.) | same |
 | ped_offset, mean ± 3σ of 30 samples at 63 and 200 mV | ±2 degrees | | −1.90 to +0.08 (ext.) | | `signoff sim ... ped --corner slow_1p08V_0C` |
+| ped_offset_rc_bcs (project row), the same with rsil and MIM at best case | ±2 degrees | | −2.07 at 63 mV, 4 samples (ext., present cells); open | | `signoff sim signoff/ped_passives.toml ped` |
 | stability, least phase margin | ≥ 45 degrees | 66.3 (ext., present cells) | 63.1 (ext., present cells) | 65.3 (ext., present cells) | `signoff sim ... stability --corner CORNER` |
 | hold_droop (project row), frozen V_OEA leakage | ±1 nA | | | −0.80 (ext., the largest of three) | `signoff sim ... ped_block --corner CORNER` |
 | testmode_code, 100 degree lag | ±1 degree | −0.16 (ext.) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
@@ -105,9 +106,9 @@ logic flow) are not built yet and stand in signoff/pending.
     make typ      # the whole loop on transistors at 1.2 V, 27 C
     make test     # the measurement tests, then signoff run, then the open list
 
-`make corners` runs the loop at the three corners and both ends of the reactance spread, `make crossings` the loop and the block benches at the six crossings of the supply and temperature ranges that the corners leave out (doc/crossings.rst), `make mc VDD=1.08` the detector's mismatch samples, and `make testmode`, `make agc`, `make ped`, `make stability`, `make restart_strobe` and `make restart_gap` one bench each at the typical corner. `make core-gds` draws tm_ped into build/gds/tm_ped.gds, `make lvs` and `make pex` check and extract it through signoff, `make core-pex` reduces the extraction for the benches, and `make layout-png` redraws doc/tm_ped_layout.png.
+`make corners` runs the loop at the three corners and both ends of the reactance spread, `make crossings` the loop and the block benches at the six crossings of the supply and temperature ranges that the corners leave out (doc/crossings.rst), `make mc VDD=1.08` the detector's mismatch samples, `make ped-passives` the same with best-case passives, and `make testmode`, `make agc`, `make ped`, `make stability`, `make restart_strobe` and `make restart_gap` one bench each at the typical corner. `make core-gds` draws tm_ped into build/gds/tm_ped.gds, `make lvs` and `make pex` check and extract it through signoff, `make core-pex` reduces the extraction for the benches, and `make layout-png` redraws doc/tm_ped_layout.png.
 
-The project is judged by `signoff`, its sign-off command, with ngspice, Icarus Verilog, KLayout and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/tonus_match.toml` runs every bench at its corners and holds each figure to its limit, and `signoff run signoff/tm_ped.toml` holds the drawn core to DRC, LVS and its own row; `make signoff` runs both. Only a last line of SIGNOFF PASS is signed off. Everything not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
+The project is judged by `signoff`, its sign-off command, with ngspice, Icarus Verilog, KLayout and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/tonus_match.toml` runs every bench at its corners and holds each figure to its limit, `signoff run signoff/tm_ped.toml` holds the drawn core to DRC, LVS and its own row, and `signoff run signoff/ped_passives.toml` holds the detector offset with slow transistors and best-case passives; `make signoff` runs all three. Only a last line of SIGNOFF PASS is signed off. Everything not met yet, and every part not built yet, is listed in signoff/pending, which CI prints.
 
 CI (`.ci/run`) installs what it uses, then runs `make test`.
 

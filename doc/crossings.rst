@@ -27,8 +27,8 @@ fast_1p32V_85C 1.32    0     1      17.2      0.37           0             +1.75
 ============== ======= ===== ====== ========= ============== ============= ============ ========== =========
 
 Every crossing locks from power-up and holds every C_Error step, with a residual of at most 0.78
-degree, and no C_Error step takes the error outside 3 degrees. No crossing needs a row of its own for
-the loop's function or residual.
+degree, and at the bench's nominal sense level (100 kohm sense leg) no C_Error step takes the
+error outside 3 degrees. No crossing needs a row of its own for the loop's function or residual.
 
 The window timing does not hold at the crossings. At slow it opens early and at fast late, up to
 1.87 degrees, and the bench switch closes on up to 7.9 V. The window_skew and switch_step rows,

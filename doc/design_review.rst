@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan by hand calculation. A second reading of the plan added three cases (11 to 13), and a review of the closed loop with measurements of it added cases 14 to 19. A run of slow transistors with best-case passives added case 20. The table gives each failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item is on the open list (signoff/pending).
+The plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan by hand calculation. A second reading of the plan added three cases (11 to 13), and a review of the closed loop with measurements of it added cases 14 to 19. A run of slow transistors with best-case passives added case 20, and a reading of the documents case 21. The table gives each failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that run does not exist yet, the table says so, and the item is on the open list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - misses ped_offset
      - None in the cell yet; the fixes tried are in the ped notes.
      - row ped_offset_rc_bcs of signoff/ped_passives.toml (listed as pending)
+   * - 21
+     - The loop rows and crossings held at the nominal sense level only, and the testmode_code figure is one TCLK phase.
+     - overstates residual_phase_stretch and testmode_code margins
+     - The README and crossings notes name the nominal sense level and the 63 mV case; the testmode notes say the code can read one step lower.
+     - documents only

@@ -208,8 +208,9 @@ Open items
 * With slow transistors and best-case rsil and MIM the drive-pin RC loses about 38% of its delay
   while the sense slicer stays as slow, and the nominal null at 63 mV moves from −1.30 to −1.70
   degrees on the extracted cell (a copy of the ped deck with nominal models). The row
-  ped_offset_rc_bcs of signoff/ped_passives.toml holds the case. Four fixes were tried, none yet
-  in the cell:
+  ped_offset_rc_bcs of signoff/ped_passives.toml holds the case; 30 samples give mean − 3 sigma
+  −2.22 degrees at 63 mV (clean-clone ``.ci/run`` of d562901). Five fixes were tried, none yet in
+  the cell:
 
   * A resistive divider that handed the drive slicer 1/20, 1/13 or 1/10 of the drive removed the
     passive dependence, but sigma rose to 1.05, 0.93 and 0.56 degree in 8 samples at 63 mV, since
@@ -223,9 +224,21 @@ Open items
     +0.81 degrees in 30 samples at both amplitudes and passive corners, sigma 0.18, and the null
     0.02 degree apart between the passive corners at slow. With them the fast loop run at xt
     −308.2 stopped at 72 us on a time step too small at ibias until the bench's IBIAS source got
-    a 0.5 pF pin capacitance, and the run at −346.5 then stopped at 48.2 us at vmid. Without the
-    RC the drive slicer's gates sit on the pins, and the loop bench ties DRIVE_N to vmid, which is
-    the first thing to look at.
+    a 0.5 pF pin capacitance, and the run at −346.5 then stopped at 48.2 us at vmid.
+  * The same three inverters (XDL1 to XDL11: 0.5/1 um at L = 0.13 um, a 1/2 um driver into d),
+    each into an 8.2 by 8.2 um cmim of 0.1 pF in place of the gate capacitors, with the drive
+    slicer's gates on the pins. The layout puts a drive_delay group right after the drive slicer,
+    its three capacitors first in the tier, and drops the drive_rc group: 1413.6 by 72.8 um, DRC
+    clean, LVS matched. In the clean-clone ``.ci/run`` of a commit with this cell, which did not
+    land, ped_offset read −1.21 to +0.82 and ped_offset_rc_bcs −1.50 to +0.60 degrees (30
+    samples, sigma 0.20 to 0.22), and signoff/tm_ped.toml and signoff/ped_passives.toml passed.
+    Eight of the nine loop runs ran through, but fast at xt −308.2 stopped at 144.6 us on a time
+    step too small at ibias, so the cell is not in main. Four samples with ff, 1.32 V, 85 C and worst-case rsil and MIM gave
+    means −0.56 and −0.19 degree at 63 and 200 mV. With the gate capacitors, scratch copies of the
+    stopped fast deck ran past 72 us with 500 ohm in series with the drive slicer's gates, with
+    linear capacitors, or with the default charge tolerance: the stops follow the loop bench's
+    chgtol = 2e-13 (doc/runtime.rst), which any change of the deck can trip. The next step is a
+    bench setting that runs all nine loop points and both restart benches with this cell.
 
 * The delay mismatch at 200 mV is −0.5 to −0.7 ns against 0.25 ns. The drive RC is a fixed delay,
   while the sense delay grows by 0.5 to 0.9 ns from 200 to 63 mV. The RC is set to balance the

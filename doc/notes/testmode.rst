@@ -47,8 +47,10 @@ Results
 
 ``signoff sim signoff/tonus_match.toml testmode --corner typ_1p20V_27C --out build/tm/rb1``, on the
 schematic of the cells as committed in 131b56b: TPHASE 142 (99.84 degrees for a lag of 100), so
-code_err_deg is -0.16 against ±1. The thresholds read back from the duty lie within -0.22 to -0.04
-ladder step of their taps at every code, against ±0.5 (testmode_duty).
+code_err_deg is -0.16 against ±1. That reading is at one phase of TCLK against the drive: the
+1024-cycle window spans 31.25 drive periods and the count is rounded to a quarter, so at another
+phase the code can read one step (0.70 degree) lower. The thresholds read back from the duty lie
+within -0.22 to -0.04 ladder step of their taps at every code, against ±0.5 (testmode_duty).
 
 Logic bench
 -----------

@@ -54,7 +54,10 @@ reduced extraction (error amplifier before 6ee93e8). The agc rows come from the 
 6ee93e8 on the schematic of tm_ped, which was taken out again (doc/notes/agc.rst); with the present
 cells agc_amplitude reads up to 17.6% at fast (ext., clean-clone run of cd39ded). Rows marked (ext., present cells) come
 from `signoff sim` runs of the present cells with the extracted tm_ped, named in the notes. Rows marked (sch.) are older schematic
-runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in the notes.
+runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in the notes. The loop
+rows are at the bench's nominal sense level (100 kohm sense leg). At 63 mV sense, slow, the stretch
+row fails and a C_Error step takes the error outside 3 degrees for several microseconds, while
+residual_phase and settling hold.
 
 | Row | Limit | Typical | Slow, 1.08 V, 0 C | Fast, 1.32 V, 85 C | Run |
 |---|---|---|---|---|---|
@@ -70,10 +73,10 @@ runs of the cells of b0233d4, with tm_ped's estimated wire loads, as named in th
 | agc_amplitude, 200 down to 63 mV | ±5% | −0.9 to +0.7 (sch.) | −19.7 to +0.7 (sch.) | −1.9 to +1.2 (sch.) | `signoff sim ... agc --corner CORNER` |
 | agc_amplitude, 10 us after 63 back to 200 mV | ±5% | +2.0 (sch.) | +7.2 (sch.) | +2.6 (sch.) | same |
 | ped_offset, mean ± 3σ of 30 samples at 63 and 200 mV | ±2 degrees | | −1.90 to +0.08 (ext.) | | `signoff sim ... ped --corner slow_1p08V_0C` |
-| ped_offset_rc_bcs (project row), the same with rsil and MIM at best case | ±2 degrees | | −2.07 at 63 mV, 4 samples (ext., present cells); open | | `signoff sim signoff/ped_passives.toml ped` |
+| ped_offset_rc_bcs (project row), the same with rsil and MIM at best case | ±2 degrees | | −2.22 at 63 mV, 30 samples (ext., clean-clone run of d562901); open | | `signoff sim signoff/ped_passives.toml ped` |
 | stability, least phase margin | ≥ 45 degrees | 66.3 (ext., present cells) | 63.1 (ext., present cells) | 65.3 (ext., present cells) | `signoff sim ... stability --corner CORNER` |
 | hold_droop (project row), frozen V_OEA leakage | ±1 nA | | | −0.80 (ext., the largest of three) | `signoff sim ... ped_block --corner CORNER` |
-| testmode_code, 100 degree lag | ±1 degree | −0.16 (ext.) | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
+| testmode_code, 100 degree lag | ±1 degree | −0.16 (ext.), at one TCLK phase; one step (0.70) lower at another | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
 | testmode_duty (project row), threshold from the duty | ±0.5 step | −0.24 to −0.08 (ext.) | | | same |
 | restart_strobe (project row) | ≤ 25 us | 4.1 (ext.) | | | `signoff sim ... restart_strobe --corner typ_1p20V_27C` |
 | restart_gap (project row) | ≤ 25 us | 11.8 (ext.) | | | `signoff sim ... restart_gap --corner typ_1p20V_27C` |

@@ -237,8 +237,11 @@ Open items
     means −0.56 and −0.19 degree at 63 and 200 mV. With the gate capacitors, scratch copies of the
     stopped fast deck ran past 72 us with 500 ohm in series with the drive slicer's gates, with
     linear capacitors, or with the default charge tolerance: the stops follow the loop bench's
-    chgtol = 2e-13 (doc/runtime.rst), which any change of the deck can trip. The next step is a
-    bench setting that runs all nine loop points and both restart benches with this cell.
+    chgtol = 2e-13 (doc/runtime.rst), which any change of the deck can trip. The chain also costs
+    run time: its eight finished loop runs took 3,640 to 4,080 s of analysis each, against 2,340 to
+    2,490 s for the same eight points with the RC cell in the next clean-clone run on the same
+    machine (Newton iterations were not recorded in either). The next step is a bench setting that
+    runs all nine loop points and both restart benches with this cell, within the run-time budget.
 
 * The delay mismatch at 200 mV is −0.5 to −0.7 ns against 0.25 ns. The drive RC is a fixed delay,
   while the sense delay grows by 0.5 to 0.9 ns from 200 to 63 mV. The RC is set to balance the

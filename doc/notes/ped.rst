@@ -233,8 +233,8 @@ Open items
     land, ped_offset read −1.21 to +0.82 and ped_offset_rc_bcs −1.50 to +0.60 degrees (30
     samples, sigma 0.20 to 0.22), and signoff/tm_ped.toml and signoff/ped_passives.toml passed.
     Eight of the nine loop runs ran through, but fast at xt −308.2 stopped at 144.6 us on a time
-    step too small at ibias, so the cell is not in main. Four samples with ff, 1.32 V, 85 C and worst-case rsil and MIM gave
-    means −0.56 and −0.19 degree at 63 and 200 mV. With the gate capacitors, scratch copies of the
+    step too small at ibias, so the cell is not in main. Four samples with ff, 1.32 V, 85 C and
+    worst-case rsil and MIM gave means −0.56 and −0.19 degree at 63 and 200 mV. With the gate capacitors, scratch copies of the
     stopped fast deck ran past 72 us with 500 ohm in series with the drive slicer's gates, with
     linear capacitors, or with the default charge tolerance: the stops follow the loop bench's
     chgtol = 2e-13 (doc/runtime.rst), which any change of the deck can trip. The chain also costs

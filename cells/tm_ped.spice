@@ -14,15 +14,14 @@ XSA9 s sa3 VDD VDD sg13_lv_pmos w=2u l=0.13u $ squaring inverter
 
 * drive delay match
 * The sense crosses zero at 0.5 to 1.6 mV/ns and meets the full linear delay of its slicer, while the
-* overdriven drive slicer is about 1.7 ns faster. An RC on both drive pins delays the drive by the same amount.
-XRD1 DRIVE_P dpf VSS rsil w=1u l=284u $ 2 kohm with heads
-XCD1 dpf VSS cap_cmim w=25.8u l=25.8u $ 1 pF, 2 ns with XRD1
-XRD2 DRIVE_N dnf VSS rsil w=1u l=284u $ same as XRD1 for a balanced input
-XCD2 dnf VSS cap_cmim w=25.8u l=25.8u $ same as XCD1
+* drive switches the pair of its slicer fully. XDC loads the drive slicer's first-stage output, which
+* then slews at the 20 uA tail, so the drive edge waits on the same transistors and bias as the sense
+* edge and on no resistor.
+XDC da2 VSS cap_cmim w=8.2u l=8.2u $ 0.1 pF; with its track it sets the drive delay of the ped null on the extracted cell
 
 * drive slicer, a copy of the sense slicer
-XDA1 da1 dpf dat VSS sg13_lv_nmos w=4u l=1u ng=2 $ same as XSA1 for equal delay
-XDA2 da2 dnf dat VSS sg13_lv_nmos w=4u l=1u ng=2 $ same as XSA2
+XDA1 da1 DRIVE_P dat VSS sg13_lv_nmos w=4u l=1u ng=2 $ same as XSA1 for equal delay
+XDA2 da2 DRIVE_N dat VSS sg13_lv_nmos w=4u l=1u ng=2 $ same as XSA2
 XDA3 da1 da1 VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as XSA3
 XDA4 da2 da1 VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as XSA4
 XDA5 dat nb VSS VSS sg13_lv_nmos w=8u l=1u ng=4 $ same as XSA5

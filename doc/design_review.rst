@@ -108,10 +108,10 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Check TDONE's exact cycle and an exact count for a known XORQ pattern.
      - logic bench, exact window case: copies with a window of 1023 or 1025 cycles fail it (testmode notes)
    * - 20
-     - Slow transistors with rsil and MIM at best case shorten the drive-pin RC, so the detector null at 63 mV falls to −1.7 degrees.
+     - Best-case rsil and MIM with slow transistors shorten the drive-pin RC; the 63 mV null falls to −1.7 degrees.
      - misses ped_offset
-     - None in the cell yet; the fixes tried are in the ped notes.
-     - row ped_offset_rc_bcs of signoff/ped_passives.toml (listed as pending)
+     - A cmim on the drive slicer's first stage, slewed by its tail, replaces the RC.
+     - row ped_offset_rc_bcs of signoff/ped_passives.toml
    * - 21
      - The loop rows and crossings held at the nominal sense level only, and the testmode_code figure is one TCLK phase.
      - overstates residual_phase_stretch and testmode_code margins

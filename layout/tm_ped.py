@@ -26,7 +26,6 @@ GROUPS = [
                 "ntap", "XHC1", "XHC2", "ntap", "XHI2", "XHI4", "XST2"]),
     ("filter_resistors", ["ptap", "XRF1 high", "XRF2 high", "XRP1 high", "XRP2 high", "XRP3 high",
                           "XRP4 high", "XRP5 high", "XRG1 high", "XRG2 high", "XRSUM high"]),
-    ("drive_rc", ["ptap", "XRD1", "XRD2"]),
     ("freeze", ["ptap", "XNA1", "XNA2", "XNA3", "XNA4", "XNI1", "XFZ2", "XFZ4", "ptap", "XFZ1",
                 "ntap", "XNA5", "XNA6", "XNA7", "XNA8", "XNI2", "XFZ6"]),
     ("bias", ["ptap", "XOA1", "ptap", "XOA3",
@@ -46,12 +45,12 @@ GROUPS = [
 
 # Capacitors sit left to right in a tier over the channel and the upper row, each no further left
 # than its group. One taller than CAP_HEIGHT is split into equal units, since MIM.g caps one MIM.
-CAPS = [("XHK1", "timers"), ("XHK2", "timers"), ("XCF1", "timers"), ("XCF2", "timers"),
+CAPS = [("XDC", "timers"), ("XHK1", "timers"), ("XHK2", "timers"), ("XCF1", "timers"), ("XCF2", "timers"),
         ("XCP1", "timers"), ("XCP2", "timers"), ("XCP3", "timers"), ("XCP4", "timers"), ("XCS", "timers"),
-        ("XCD1", "drive_rc"), ("XCD2", "drive_rc"), ("XCI", "ota")]
+        ("XCI", "ota")]
 
 # slicer nets on equal tracks
-MATCHED = [("SENSE_P", "dpf"), ("SENSE_N", "dnf"), ("sa1", "da1"), ("sa2", "da2"),
+MATCHED = [("SENSE_P", "DRIVE_P"), ("SENSE_N", "DRIVE_N"), ("sa1", "da1"), ("sa2", "da2"),
            ("sat", "dat"), ("sa3", "da3")]
 
 # The shorter track of each pair is lengthened to the longer one, for equal slicer loads.

@@ -24,18 +24,18 @@ The cell is one long strip with a routing channel along its middle.
 ============== ============ ==================================================================
 Region         Height (um)  Contents
 ============== ============ ==================================================================
-Lower row      0 to 18.8    NMOS devices, ptap1 ties, the drive RC resistors (18 um legs)
-Channel        20.3 to 32.3 20 horizontal Metal3 tracks at a 0.6 um pitch
-Upper row      33.8 to 85.9 PMOS devices in NWell runs with ntap1 ties, the filter resistors
+Lower row      0 to 5.7     NMOS devices and ptap1 ties
+Channel        7.2 to 19.2  20 horizontal Metal3 tracks at a 0.6 um pitch
+Upper row      20.7 to 72.8 PMOS devices in NWell runs with ntap1 ties, the filter resistors
                             (50 um legs)
-Capacitor tier from 20.3    every cap_cmim, on Metal5 and TopMetal1 over the channel and the
-                            upper row, from x = 105.5 um on
+Capacitor tier from 7.2     every cap_cmim, on Metal5 and TopMetal1 over the channel and the
+                            upper row, from x = 106.1 um on
 ============== ============ ==================================================================
 
 The groups follow the signal from left to right: sense slicer, drive slicer, complements, XNOR and
-its output drivers, output buffers, timers, filter resistors, drive RC, freeze logic, OTA bias,
+its output drivers, output buffers, timers, filter resistors, freeze logic, OTA bias,
 clamps, reset, OTA, proportional path and follower. With the schematic of this writing the cell is
-1458.3 um by 85.9 um, and the filter resistors alone take 658 um of the width.
+1399.6 um by 72.8 um, and the filter resistors alone take 658 um of the width.
 
 Every device terminal reaches the channel on a straight vertical stub: Metal2 from the lower row,
 Metal4 from the upper row and from the capacitors. Each net has one Metal3 track segment from its
@@ -49,9 +49,10 @@ Matching
 --------
 
 * The two slicers are identical groups in the same orientation, at a pitch of 31.2 um. Their inner
-  nets (sa1/da1, sa2/da2, sat/dat, sa3/da3) and their inputs (SENSE_P/dpf, SENSE_N/dnf) sit on the
-  same track index, so each pair has the same stubs and the same track height. No capacitor lies over
-  either slicer.
+  nets (sa1/da1, sa2/da2, sat/dat, sa3/da3) and their inputs (SENSE_P/DRIVE_P, SENSE_N/DRIVE_N) sit on
+  the same track index, so each pair has the same stubs and the same track height. No capacitor lies
+  over either slicer: XDC, the delay load on da2, is the first capacitor of the tier, after the
+  output buffers.
 * The slicer outputs s and d, and the complements sn and dn, cannot share a track, because both run
   to the XNOR. The shorter track of each pair is lengthened to the longer one.
 * The complements XIS1/XIS2 and XID1/XID2 are side by side in one group, in the same orientation.
@@ -94,10 +95,10 @@ stepping on the long chains of legs (singular matrix at inner serpentine nets).
 * Two legs of one width that meet at a net which nothing else touches but grounded capacitors are
   merged into one rsil of their summed length, and the capacitance of that net is shared between
   the two ends. Every net that the schematic names is kept, so probes still find their nodes. The
-  576 legs become 11 resistors, one for each resistor of the schematic after LVS merges XRP4/XRP5
+  544 legs become 9 resistors, one for each resistor of the schematic after LVS merges XRP4/XRP5
   and XRG1/XRG2 at their unnamed middle nets, and the lengths agree within 0.01%.
 
-The reduced netlist holds 856 capacitors with 7489 fF, against 6911 fF in Magic's, because each
+The reduced netlist holds 810 capacitors with 6698 fF, against 6127 fF in Magic's, because each
 lumped coupling counts at both nets. signoff's pex check matches it against the schematic. It is
 the netlist named by ``extracted`` in signoff/tm_ped.toml and in the tm_ped entry of
 signoff/tonus_match.toml, so every bench that holds tm_ped simulates the drawn core.
@@ -113,8 +114,8 @@ Check                            Result                                    Comma
 ================================ ========================================= ==============================================
 DRC (kit deck)                   0 errors                                  ``signoff run signoff/tm_ped.toml --only drc``
 LVS                              match                                     ``make lvs``
-Extraction                       match, 7489 fF in the reduced netlist     ``make core-pex``, pex check of ``signoff run``
-Area                             125,290 um2                               ``make lvs``
+Extraction                       match, 6698 fF in the reduced netlist     ``make core-pex``, pex check of ``signoff run``
+Area                             101,951 um2                               ``make lvs``
 ================================ ========================================= ==============================================
 
 The project row of signoff/tm_ped.toml, xorq_offset, reads benches/ped_lock.sp. The bench holds
@@ -125,17 +126,16 @@ figure is from ``signoff sim signoff/tm_ped.toml ped_lock --corner CORNER --out 
 =========================== ============ ============ ============ ===================================
 Netlist                     Typical      Slow         Fast         Runs
 =========================== ============ ============ ============ ===================================
-Schematic (``--schematic``) −0.425 deg   −0.361 deg   −0.367 deg   lock_sch_typ, lock_sch_slow,
-                                                                   lock_sch_fast
-Extracted, reduced          −0.212 deg   −0.024 deg   −0.208 deg   lock_typ, lock_slow, lock_fast
+Schematic (``--schematic``) −0.483 deg   −0.542 deg   −0.427 deg   lock_sch_CORNER
+Extracted, reduced          −0.304 deg   −0.313 deg   −0.287 deg   lock_CORNER
 =========================== ============ ============ ============ ===================================
 
-The limit is ±2 degrees. On the layout of e335b69, before the lower clamp was changed, the same
-runs gave −0.204, −0.015 and −0.200 degree, and the typical one took 11,070 transient iterations
-and 10.2 s of analysis, against 7.1 s for the schematic.
+The limit is ±2 degrees. The cell with the drive-pin RC that XDC replaced gave −0.212, −0.024
+and −0.208 degree extracted and −0.425, −0.361 and −0.367 on the schematic.
 
-The extracted slicer nets agree within 0.3 fF (sa3 24.8 fF, da3 25.1 fF). s and d carry 45.6 and
-50.0 fF, since d also reaches XHR1, and sn and dn 33.9 and 38.3 fF.
+Summed over the capacitors of the reduced netlist on each net, sa3 and da3 carry 17.3 and 19.0 fF,
+s and d 35.8 and 37.5 fF (d also reaches XHR1), and sn and dn 20.8 and 25.8 fF. da2 carries 28.9 fF
+against 10.1 fF on sa2: its track runs on to XDC, and that wire is part of the drive delay.
 
 Failures met
 ------------
@@ -198,7 +198,7 @@ Latched lower clamp in the stability bench
 Open items
 ----------
 
-* The area is 125,290 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
-  about 59,000 um2 of MIM, and the 26.9 mm of filter rsil sets the width of the rows.
+* The area is 101,951 um2 against the 0.08 mm2 budget of the whole IP. The capacitors alone hold
+  about 58,200 um2 of MIM, and the 26.9 mm of filter rsil sets the width of the rows.
 * The filter group names follow the schematic of this writing. The script skips a table name that
   is gone and lists every schematic device it does not place, so a renamed device shows up at once.

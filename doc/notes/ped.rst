@@ -13,9 +13,10 @@ the sense lags the drive by 90 degrees and the xo average equals vcm. More lag l
 vsum falls.
 
 The sense crosses zero at 0.5 to 1.6 mV/ns and sees the whole linear delay of its slicer, while the
-drive slicer is overdriven and about 1.7 ns faster. A 2 kohm, 1 pF rsil/cmim section on each drive
-pin (XRD1, XCD1, XRD2, XCD2) delays the drive by the same amount. The slicers themselves stay
-identical.
+drive switches the pair of its slicer fully. A 0.1 pF cmim (XDC) on da2, the first-stage output of
+the drive slicer, makes that node slew at the 20 uA tail, so the drive edge is delayed by the
+transistors and the bias current that set the sense delay, and by no resistor. The two slicers are
+otherwise identical, and the drive pins go straight to the drive pair.
 
 xo feeds two rsil/cmim branches, one for each path of the PI loop filter:
 
@@ -62,7 +63,7 @@ vcm        input     integrator reference and low clamp (ladder tap, gates only)
 vhi        input     high clamp (ladder tap, gate only)
 t31        input     V_OEA preset level (ladder tap, conducts only while RSTN is low)
 SENSE_P/N  input     sense, pseudo-differential
-DRIVE_P/N  input     drive, pseudo-differential, through the delay-match RC
+DRIVE_P/N  input     drive, pseudo-differential, into the drive slicer
 RSTN       input     presets V_OEA and freezes the OTA while low
 TSTROBE    input     freezes the OTA while high
 vsum       output    V_OEA plus the proportional path, into tm_tdac
@@ -124,34 +125,40 @@ Results
 -------
 
 Block figures on the schematic, ped_block at each corner (nominal models), from ``signoff sim
-signoff/tonus_match.toml ped_block --corner CORNER --out build/ped_gain/blk4_CORNER``:
+signoff/tonus_match.toml ped_block --schematic --corner CORNER --out build/blk_CORNER`` on the cell
+with XDC:
 
 ========================================= ========= ========= ========= ==============
 Figure                                    typ       slow      fast      budget
 ========================================= ========= ========= ========= ==============
 detector gain / (VDD/pi)                  0.999     0.998     0.999     1
-detector offset at 90 deg, 200 mV (deg)   0.14      −0.17     0.41
-detector offset at 90 deg, 63 mV (deg)    −0.06     −0.60     0.24
-sense slicer delay 200 / 63 mV (ns)       2.61/3.12 3.17/4.08 2.56/2.99
-drive slicer delay, with its RC (ns)      3.30      3.70      3.14
-delay mismatch at 200 mV (ns)             −0.69     −0.53     −0.58     ≤ 0.25
-delay mismatch at 63 mV (ns)              −0.18     0.38      −0.15     ≤ 0.6
-hysteresis (mV)                           0.062     0.050     0.062     ≤ 0.5
-gm/C (1/s)                                137.7e3   142.9e3   121.3e3   138e3
-proportional gain gm2·R_s                 1.064     1.079     1.043     1.07
-follower gain                             0.938     0.935               1
-OTA systematic offset (mV)                1.48      0.86      2.17
+detector offset at 90 deg, 200 mV (deg)   0.34      0.22      0.55
+detector offset at 90 deg, 63 mV (deg)    0.16      −0.09     0.41
+sense slicer delay 200 / 63 mV (ns)       2.12/2.52 2.47/3.09 2.17/2.52
+drive slicer delay, with XDC (ns)         3.34      3.95      3.21
+delay mismatch at 200 mV (ns)             −1.22     −1.48     −1.04     ≤ 0.25
+delay mismatch at 63 mV (ns)              −0.81     −0.87     −0.69     ≤ 0.6
+hysteresis (mV)                           0.052     0.036     0.053     ≤ 0.5
+gm/C (1/s)                                137.7e3   143.0e3   121.2e3   138e3
+proportional gain gm2·R_s                 1.064     1.078     1.043     1.07
+follower gain                             0.936     0.932     0.935     1
+OTA systematic offset (mV)                1.50      0.91      2.29
 clamp overshoot above vhi (mV)            11.4      7.3       16.0
-clamp undershoot below vcm (mV)           −9.7      −6.7      −12.2
+clamp undershoot below vcm (mV)           −9.2      −6.3      −11.7
 hold trips after the last edge (us)       1.42      1.55      1.30      2
-V_OEA leakage in hold (nA)                −0.04     0.01      −0.82     ≤ 1 at fast
-V_OEA leakage in freeze (nA)              −0.01     0.03      −0.70     ≤ 1 at fast
-V_TH ripple, peak to peak (mV)            6.8       4.2       9.6       ≤ 2
+V_OEA leakage in hold (nA)                −0.01     0.03      −0.77     ≤ 1 at fast
+V_OEA leakage in freeze (nA)              −0.02     0.02      −0.70     ≤ 1 at fast
+V_TH ripple, peak to peak (mV)            6.8       4.2       9.7       ≤ 2
 tm_ped supply current (uA)                194       167       216       420
 ========================================= ========= ========= ========= ==============
 
-The follower gain was added to the bench after these runs. The typical figure is from a later
-run of the same cell (build/ped_gain/blk5_typ), and fast was not run.
+The same bench on the cell with the drive-pin RC that XDC replaced gave a drive delay of 3.03,
+3.38 and 2.91 ns and a delay mismatch of −0.90, −0.92 and −0.75 ns at 200 mV and −0.51, −0.29 and
+−0.39 ns at 63 mV (typ, slow, fast). Each delay is the mean of the rising and the falling edge
+of one slicer, timed from its own input; the detector offsets and the ped rows read the XOR
+average, which these delays do not predict to better than a few tenths of a degree (at slow, 63 mV
+the RC cell had −0.29 ns and −0.26 degree, the XDC cell −0.87 ns and −0.09 degree), so the
+delay budget is kept as a listed miss and the ped rows decide the size of XDC.
 
 Before the proportional transconductor, the same bench gave a V_TH ripple of 9.4, 6.8 and 11.9 mV
 and a supply current of 168, 143 and 188 uA. About 22 uA of the increase is the XOR driver charging
@@ -205,48 +212,11 @@ gm2 output (build/ped_gain/stab4_CORNER).
 Open items
 ----------
 
-* With slow transistors and best-case rsil and MIM the drive-pin RC loses about 38% of its delay
-  while the sense slicer stays as slow, and the nominal null at 63 mV moves from −1.30 to −1.70
-  degrees on the extracted cell (a copy of the ped deck with nominal models). The row
-  ped_offset_rc_bcs of signoff/ped_passives.toml holds the case; 30 samples give mean − 3 sigma
-  −2.22 degrees at 63 mV (clean-clone ``.ci/run`` of d562901). Five fixes were tried, none yet in
-  the cell:
-
-  * A resistive divider that handed the drive slicer 1/20, 1/13 or 1/10 of the drive removed the
-    passive dependence, but sigma rose to 1.05, 0.93 and 0.56 degree in 8 samples at 63 mV, since
-    the small overdrive made the drive delay follow the slicer's own offset.
-  * A self-biased inverter on sa3 with a buffered output shortened the sense delay by about 1 ns
-    at typical and fast but 0.3 ns at slow, where the squaring inverter barely conducts at its
-    threshold. Two- and three-stage preamplifiers ahead of the slicer, with triode or rsil loads,
-    gained under 1 ns at slow. Both ran on a copy of the slicers in a bench of their own.
-  * Three loaded inverters after the drive slicer in place of the RC (0.5/1 um, each loading its
-    output with the gates of a 3.5 um by 2 um NMOS and PMOS pair) met both ped rows: −1.13 to
-    +0.81 degrees in 30 samples at both amplitudes and passive corners, sigma 0.18, and the null
-    0.02 degree apart between the passive corners at slow. With them the fast loop run at xt
-    −308.2 stopped at 72 us on a time step too small at ibias until the bench's IBIAS source got
-    a 0.5 pF pin capacitance, and the run at −346.5 then stopped at 48.2 us at vmid.
-  * The same three inverters (XDL1 to XDL11: 0.5/1 um at L = 0.13 um, a 1/2 um driver into d),
-    each into an 8.2 by 8.2 um cmim of 0.1 pF in place of the gate capacitors, with the drive
-    slicer's gates on the pins. The layout puts a drive_delay group right after the drive slicer,
-    its three capacitors first in the tier, and drops the drive_rc group: 1413.6 by 72.8 um, DRC
-    clean, LVS matched. In the clean-clone ``.ci/run`` of a commit with this cell, which did not
-    land, ped_offset read −1.21 to +0.82 and ped_offset_rc_bcs −1.50 to +0.60 degrees (30
-    samples, sigma 0.20 to 0.22), and signoff/tm_ped.toml and signoff/ped_passives.toml passed.
-    Eight of the nine loop runs ran through, but fast at xt −308.2 stopped at 144.6 us on a time
-    step too small at ibias, so the cell is not in main. Four samples with ff, 1.32 V, 85 C and
-    worst-case rsil and MIM gave means −0.56 and −0.19 degree at 63 and 200 mV. With the gate capacitors, scratch copies of the
-    stopped fast deck ran past 72 us with 500 ohm in series with the drive slicer's gates, with
-    linear capacitors, or with the default charge tolerance: the stops follow the loop bench's
-    chgtol = 2e-13 (doc/runtime.rst), which any change of the deck can trip. The chain also costs
-    run time: its eight finished loop runs took 3,640 to 4,080 s of analysis each, against 2,340 to
-    2,490 s for the same eight points with the RC cell in the next clean-clone run on the same
-    machine (Newton iterations were not recorded in either). The next step is a bench setting that
-    runs all nine loop points and both restart benches with this cell, within the run-time budget.
-
-* The delay mismatch at 200 mV is −0.5 to −0.7 ns against 0.25 ns. The drive RC is a fixed delay,
-  while the sense delay grows by 0.5 to 0.9 ns from 200 to 63 mV. The RC is set to balance the
-  two amplitudes at the slow corner, which binds the ped_offset row. A faster slicer (resistively
-  loaded low-gain stages) is the real fix.
+* The delay mismatch of ped_block is −1.04 to −1.48 ns at 200 mV against 0.25 ns, and −0.69 to
+  −0.87 ns at 63 mV against 0.6 ns (schematic, results above). XDC is a fixed slew delay, while the
+  sense delay grows by 0.35 to 0.62 ns from 200 to 63 mV; XDC is sized on the ped rows of the
+  extracted cell, which these delays do not predict. A faster slicer (resistively loaded low-gain
+  stages) is the real fix.
 * The V_TH ripple is 4.2 to 9.6 mV peak to peak against 2 mV, and the phase margin at 1.6 K is
   46.6 to 55.1 degrees against 60. With RC poles alone both cannot be met at K = 2/τ. The
   proportional gain is twice the old weight of 0.5, so the branch needs twice the attenuation at
@@ -269,8 +239,8 @@ Open items
 * The leakage at fast, 85 C is 0.7 to 0.8 nA, inside 1 nA. Between two versions of the follower
   it scaled with the gate area of the follower input XBU1 (20 um2), so that gate leakage is the
   likely path. A smaller input device cuts it at the cost of follower gain.
-* The cell holds about 89 pF of cmim (integral prefilter 20, integrator 36, proportional path 30,
-  timers and drive RC 3), against about 70 pF for the whole IP in the area budget.
+* The cell holds about 87 pF of cmim (integral prefilter 20, integrator 36, proportional path 30,
+  timers and drive delay 1), against about 70 pF for the whole IP in the area budget.
 * After a large step the OTA recovers through its 0.15 pF mirror gate at about 0.17 uA, so a
   release from freeze or saturation moves V_OEA by about a millivolt.
 
@@ -278,6 +248,36 @@ Design failures
 ---------------
 
 Each item gives the cause and the fix that is now in the cell or bench.
+
+Null moved with the passives corner
+    Cause: the drive was delayed by a 2 kohm rsil, 1 pF cmim section on each drive pin, sized to
+    the sense slicer's linear delay at the slow corner, where rsil and MIM are at their worst case.
+    With slow transistors and both at their best case (row ped_offset_rc_bcs of
+    signoff/ped_passives.toml) the RC lost about 38% while the slow sense slicer did not speed up,
+    and the nominal null at 63 mV fell from −1.30 to −1.70 degrees on the extracted cell; 30 samples
+    gave mean − 3 sigma −2.22 degrees (clean-clone ``.ci/run`` of d562901). Tried first, not kept:
+    a resistive divider on the drive slicer's input (sigma up to 1.05 degree, the slicer's offset
+    then sets the drive delay); a faster sense slicer, as a self-biased inverter or as two- and
+    three-stage preamplifiers (under 1 ns gained at slow); and three loaded inverters in place of
+    the RC, which met both ped rows but stopped the fast loop run at xt −308.2 on a time step too
+    small and took about 1.6 times the analysis time of the loop.
+
+    Fix: XDC, 0.1 pF of cmim on da2, the first-stage output of the drive slicer, with the drive pins
+    straight on the drive pair. The fully switched pair slews da2 at its 20 uA tail, so the drive
+    delay follows the transistors and the bias current as the sense delay does, and only the MIM
+    corner (±10% of 0.1 pF) of the passives. The cell keeps its device count less three, and the
+    loop sees no new fast edge. XDC is the first capacitor of the tier, after the output buffers,
+    and its track to da2 is part of the load. On the extracted cell, with nominal models (``signoff
+    sim CONFIG ped --corner CORNER --at vsense=0.063,0.2 --samples 0``), the null at 63 and 200 mV
+    is −0.48 and −0.04 degree at typical (−0.66 and −0.13 with the RC), −0.22 and +0.13 at fast
+    (−0.38 and +0.06), −0.89 and −0.10 at slow (−1.30 and −0.39), and −1.10 and −0.31 at slow with
+    best-case passives (−1.70 and −0.79). With 30 mismatch samples (``--samples 30``) ped_offset
+    reads −1.41 to +0.38 degrees and ped_offset_rc_bcs −1.65 to +0.19 (sigma 0.16 to 0.17). Four
+    samples with ff, 1.32 V, 85 C and worst-case rsil and MIM (a scratch copy of
+    signoff/ped_passives.toml with that corner, not run in CI) gave means −0.26 and +0.11 degree at
+    63 and 200 mV, sigma 0.09. A 0.15 pF XDC (10 um square), tried with XDC over the drive slicer,
+    moved every null up by 0.34 to 0.55 degree; 0.1 pF keeps the typical null within 0.2 degree of
+    the RC's.
 
 Latch of the lower clamp
     Cause: the clamp switch XCL8 drained twice the tail current from f1 while V_OEA was under vcm.

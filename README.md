@@ -72,8 +72,8 @@ residual_phase and settling hold.
 | switch_step (project row), same points | ≤ 3 V | 1.96, 2.63, 1.33 (ext.) | 6.22, 3.17, 3.28 (ext.) | 1.12, 4.78, 3.54 (ext.) | same |
 | agc_amplitude, 200 down to 63 mV | ±5% | −0.9 to +0.7 (sch.) | −19.7 to +0.7 (sch.) | −1.9 to +1.2 (sch.) | `signoff sim ... agc --corner CORNER` |
 | agc_amplitude, 10 us after 63 back to 200 mV | ±5% | +2.0 (sch.) | +7.2 (sch.) | +2.6 (sch.) | same |
-| ped_offset, mean ± 3σ of 30 samples at 63 and 200 mV | ±2 degrees | | −1.90 to +0.08 (ext.) | | `signoff sim ... ped --corner slow_1p08V_0C` |
-| ped_offset_rc_bcs (project row), the same with rsil and MIM at best case | ±2 degrees | | −2.22 at 63 mV, 30 samples (ext., clean-clone run of d562901); open | | `signoff sim signoff/ped_passives.toml ped` |
+| ped_offset, mean ± 3σ of 30 samples at 63 and 200 mV | ±2 degrees | | −1.41 to +0.38 (ext., present cells) | | `signoff sim ... ped --corner slow_1p08V_0C` |
+| ped_offset_rc_bcs (project row), the same with rsil and MIM at best case | ±2 degrees | | −1.65 to +0.19 (ext., present cells) | | `signoff sim signoff/ped_passives.toml ped` |
 | stability, least phase margin | ≥ 45 degrees | 66.3 (ext., present cells) | 63.1 (ext., present cells) | 65.3 (ext., present cells) | `signoff sim ... stability --corner CORNER` |
 | hold_droop (project row), frozen V_OEA leakage | ±1 nA | | | −0.80 (ext., the largest of three) | `signoff sim ... ped_block --corner CORNER` |
 | testmode_code, 100 degree lag | ±1 degree | −0.16 (ext.), at one TCLK phase; one step (0.70) lower at another | | | `signoff sim ... testmode --corner typ_1p20V_27C` |
@@ -95,11 +95,11 @@ tm_ped the stability bench first found V_OEA latched on its lower clamp, which s
 integrator's fold while V_OEA was under vcm. The lower clamp now grounds the mirror gate instead,
 and the bench finds lock at every corner (doc/notes/ped.rst, design failures).
 
-The drawn core, tm_ped, is 1458.3 by 85.9 um (125,290 um2, `signoff run signoff/tm_ped.toml`), DRC
+The drawn core, tm_ped, is 1399.6 by 72.8 um (101,951 um2, `signoff run signoff/tm_ped.toml`), DRC
 clean and matched by LVS, with its picture in doc/tm_ped_layout.png. `make core-pex` reduces
 Magic's extraction (couplings under 1 fF lumped to ground, serpentine legs merged) to the netlist
 that every bench holding tm_ped simulates (doc/notes/layout.rst). On it the detector offset of
-ped_lock is −0.21, −0.02 and −0.21 degree at typical, slow and fast (extracted).
+ped_lock is −0.30, −0.31 and −0.29 degree at typical, slow and fast (extracted).
 
 The rows not listed here (the model, its agreement with the transistors, the
 logic flow) are not built yet and stand in signoff/pending.

@@ -11,13 +11,9 @@
 .include benches/tank.inc
 RSTB tstrobe 0 1k
 
-* The signoff options (reltol=1e-4, gear, default solver) with a charge tolerance of 2e-13 C
-* instead of 1e-14: the femtofarad device capacitances then take larger steps at the edges, while
-* the tank, C_S and the filters hold far more charge and stay under reltol. 27% fewer Newton
-* iterations, within 0.04 degree of the cycle-by-cycle phase error with the default tolerance at
-* typical (doc/runtime.rst, attempt 4). The restart benches keep the default, with which they ran
-* through: with this tolerance the strobe case stopped on 'timestep too small' at node ibias.
-.option chgtol=2e-13
+* The signoff options alone (reltol=1e-4, gear, default solver and charge tolerance), as in the
+* restart benches. A charge tolerance of 2e-13 C took 27% fewer Newton iterations, but runs with it
+* stopped on 'timestep too small' whenever the circuit changed a little (doc/runtime.rst).
 
 * half-bridge
 VHB hb_s 0 pulse(0 5 {tdrive} 10n 10n 390n 800n)

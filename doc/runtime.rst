@@ -4,9 +4,11 @@ Loop bench run time
 The loop bench simulates the whole IP with its tank for 150 us, from the supply ramp through three
 C_Error half-periods. Its budget is counted in Newton iterations, which ngspice prints with
 ``rusage all`` and which the machine's load does not move: 700,000 a run at typical, with a goal of
-400,000. Since attempt 4 the bench keeps a charge tolerance of 2e-13 C and a decoupled mid
-reference, and one typical run takes 665,386 Newton iterations, 27% fewer than with the signoff
-options alone, so the budget is met. No further work goes into solver settings.
+400,000. The bench runs with the signoff options alone and a decoupled mid reference (attempt 5),
+and one typical run takes 871,833 Newton iterations with the cells of bea85cc, so the budget is
+missed and listed in signoff/pending. The charge tolerance of 2e-13 C of attempt 4 took 27% fewer
+iterations, but stopped runs whenever the circuit changed a little. No further work goes into
+solver settings.
 
 The CPU minutes stay recorded as they were measured, with the load beside them. The bench prints
 ngspice's total analysis time with ``rusage time`` and the loop measurement reports it as
@@ -148,6 +150,20 @@ KLU and trtol=20 caused the stops has not been separated.
    moved the reference by 0.039 degree, and the setting lies within 0.066 degree of the reference
    without CMID). All nine corner and spread runs of the setting ran to 150 us and locked (below).
    restart.sp keeps the signoff options alone and no CMID; it was not run with the new setting.
+
+5. Back to the default charge tolerance (cells of bea85cc, where the drive-pin RC of
+   tm_ped became a capacitor on its drive slicer). With chgtol=2e-13 the clean-clone ``.ci/run``
+   of bea85cc stopped the typical loop run at xt = −267.8 ohm at 40.2 us on 'timestep too small'
+   at node vmid, while its other eight loop runs took 1,720 to 2,310 s of analysis and locked. A
+   delay chain tried in tm_ped before had stopped the fast run at −308.2 ohm the same way. The
+   restart benches never used the setting. benches/loop.sp therefore drops it, and CMID stays.
+   ``signoff sim signoff/tonus_match.toml loop --corner CORNER -j 3`` at the three corners, with
+   ``restart_strobe restart_gap`` beside them, locked at all nine points and met every row that
+   the loop met before; the misses that were listed stand (window_skew and switch_step at fast,
+   their spread rows). The runs took 47 to 52 CPU minutes each. A copy of the deck of the typical
+   run at −308.2 ohm with ``rusage all``, run outside signoff as a twelfth run beside them, took
+   871,833 Newton iterations (3005 s of analysis), against 616,135 with the charge tolerance and
+   the cells before bea85cc.
 
 CPU time a corner
 -----------------

@@ -132,8 +132,8 @@ Two benches run the same tank (benches/tank.inc) at the typical corner, and tool
 judges them. In benches/restart_strobe.sp TSTROBE is high from 60 to 80 us with TCODE at 0 and TCLK
 stopped, and the record ends at 110 us. In benches/restart_gap.sp the half-bridge stops from 50.6
 to 250.6 us and the record ends at 285 us. The loop must be back within 3 degrees 25 us after the
-strobe falls and after the drive resumes. Both keep the default charge tolerance: with the loop
-bench's 2e-13 C the strobe case stopped at 28.2 us on 'timestep too small' at node ibias.
+strobe falls and after the drive resumes. Both keep the default charge tolerance, as the loop bench
+now does: with 2e-13 C the strobe case stopped at 28.2 us on 'timestep too small' at node ibias.
 
 On the cells of 131b56b, ``signoff sim signoff/tonus_match.toml restart_strobe --corner
 typ_1p20V_27C`` gives 0.04 degree before the strobe and 5.4 us after it (21.5 CPU minutes), and

@@ -277,7 +277,9 @@ Null moved with the passives corner
     signoff/ped_passives.toml with that corner, not run in CI) gave means −0.26 and +0.11 degree at
     63 and 200 mV, sigma 0.09. A 0.15 pF XDC (10 um square), tried with XDC over the drive slicer,
     moved every null up by 0.34 to 0.55 degree; 0.1 pF keeps the typical null within 0.2 degree of
-    the RC's.
+    the RC's. With this cell the loop bench's charge tolerance of 2e-13 C stopped the typical
+    loop run at xt −267.8 (doc/runtime.rst, attempt 5); with the default tolerance all nine loop
+    runs and both restart benches ran through and locked.
 
 Latch of the lower clamp
     Cause: the clamp switch XCL8 drained twice the tail current from f1 while V_OEA was under vcm.

@@ -84,9 +84,11 @@ residual_phase and settling hold.
 With the proportional path of its own, the loop gain is near 280 krad/s, twice the tank's envelope
 pole. On the schematic of b0233d4 the error after a C_Error step peaked at 1.44 to 2.18 degrees
 over the corners at xt = −308.2 ohm and was 0.03 to 0.68 degree 25 us after the step (cycle errors
-of tools/loop_phase.py). With the extracted tm_ped the loop locks from power-up in 12.4 us at
-typical, 19.6 us at slow and 18.0 us at fast (xt = −308.2 ohm). A typical loop run takes 616,135
-Newton iterations, inside the budget of 700,000 (doc/runtime.rst). The window opens late at fast
+of tools/loop_phase.py). With the extracted tm_ped of bea85cc the loop locks from power-up in
+12.4 us at typical, 18.0 us at slow and 18.0 us at fast (xt = −308.2 ohm, `signoff sim ... loop
+--corner CORNER`). A typical loop run takes 871,833 Newton iterations, over the budget of 700,000,
+since the bench is back on the default charge tolerance (doc/runtime.rst; loop_run_time in the
+open list). The window opens late at fast
 and the switch closes on up to 6.2 V, so the window and switch-step rows stand in the open list.
 The AGC does not settle within 5 us at every level and corner (agc_amplitude and agc_tau in the
 open list). An error amplifier that met both at typical and fast was taken out again, because with

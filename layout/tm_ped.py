@@ -45,9 +45,10 @@ GROUPS = [
 
 # Capacitors sit left to right in a tier over the channel and the upper row, each no further left
 # than its group. One taller than CAP_HEIGHT is split into equal units, since MIM.g caps one MIM.
-CAPS = [("XDC", "timers"), ("XHK1", "timers"), ("XHK2", "timers"), ("XCF1", "timers"), ("XCF2", "timers"),
-        ("XCP1", "timers"), ("XCP2", "timers"), ("XCP3", "timers"), ("XCP4", "timers"), ("XCS", "timers"),
-        ("XCI", "ota")]
+# XDC, the drive slicer's delay load, opens the tier after the buffers, so none lies over a slicer.
+CAPS = [("XDC", "timers"), ("XHK1", "timers"), ("XHK2", "timers"), ("XCF1", "timers"),
+        ("XCF2", "timers"), ("XCP1", "timers"), ("XCP2", "timers"), ("XCP3", "timers"),
+        ("XCP4", "timers"), ("XCS", "timers"), ("XCI", "ota")]
 
 # slicer nets on equal tracks
 MATCHED = [("SENSE_P", "DRIVE_P"), ("SENSE_N", "DRIVE_N"), ("sa1", "da1"), ("sa2", "da2"),

@@ -212,11 +212,9 @@ gm2 output (build/ped_gain/stab4_CORNER).
 Open items
 ----------
 
-* The delay mismatch of ped_block is −1.04 to −1.48 ns at 200 mV against 0.25 ns, and −0.69 to
-  −0.87 ns at 63 mV against 0.6 ns (schematic, results above). XDC is a fixed slew delay, while the
-  sense delay grows by 0.35 to 0.62 ns from 200 to 63 mV; XDC is sized on the ped rows of the
-  extracted cell, which these delays do not predict. A faster slicer (resistively loaded low-gain
-  stages) is the real fix.
+* The delay mismatch of ped_block misses its budgets at 200 and 63 mV (results above). XDC is a
+  fixed slew delay, while the sense delay grows by 0.35 to 0.62 ns from 200 to 63 mV. A faster
+  slicer (resistively loaded low-gain stages) is the real fix.
 * The V_TH ripple is 4.2 to 9.6 mV peak to peak against 2 mV, and the phase margin at 1.6 K is
   46.6 to 55.1 degrees against 60. With RC poles alone both cannot be met at K = 2/τ. The
   proportional gain is twice the old weight of 0.5, so the branch needs twice the attenuation at
@@ -262,12 +260,9 @@ Null moved with the passives corner
     the RC, which met both ped rows but stopped the fast loop run at xt −308.2 on a time step too
     small and took about 1.6 times the analysis time of the loop.
 
-    Fix: XDC, 0.1 pF of cmim on da2, the first-stage output of the drive slicer, with the drive pins
-    straight on the drive pair. The fully switched pair slews da2 at its 20 uA tail, so the drive
-    delay follows the transistors and the bias current as the sense delay does, and only the MIM
-    corner (±10% of 0.1 pF) of the passives. The cell keeps its device count less three, and the
-    loop sees no new fast edge. XDC is the first capacitor of the tier, after the output buffers,
-    and its track to da2 is part of the load. On the extracted cell, with nominal models (``signoff
+    Fix: XDC on da2 in place of the RC (Design above), which leaves only the MIM corner (±10% of
+    0.1 pF) of the passives in the drive delay and adds no fast edge to the loop. On the extracted
+    cell, with nominal models (``signoff
     sim CONFIG ped --corner CORNER --at vsense=0.063,0.2 --samples 0``), the null at 63 and 200 mV
     is −0.48 and −0.04 degree at typical (−0.66 and −0.13 with the RC), −0.22 and +0.13 at fast
     (−0.38 and +0.06), −0.89 and −0.10 at slow (−1.30 and −0.39), and −1.10 and −0.31 at slow with
